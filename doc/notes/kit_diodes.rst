@@ -1,0 +1,36 @@
+Kit diodes in transient runs
+============================
+
+Series resistance of the well diodes
+------------------------------------
+
+A 420 um2 pw2dn junction, reverse biased on a floating 150 pF node, moved that node by several volts
+in 10 us (benches/blk_well_diode.sp, ``signoff sim build/dev/lead.toml blk_well_diode``: a drift of
+6.9 uA at tt and 9.8 uA at fast, of the opposite sign with a 1 ns step limit). The same node with the
+diode removed held -1.200 V. The cause is the kit's rs of the level-3 diode models, which ngspice 45
+divides by the instance area before the kit's ``.option scale=1.0u`` is applied. A 420 um2 junction
+then gets 2e-12 ohm, or about 1e11 S, in series with a femtofarad junction, and the solution is
+numerically meaningless. With ``.option scale=1`` and the same area given in square metres the node
+holds.
+
+The benches therefore include a generated ``.control`` block (tools/diode_rs.tcl, one file a bench
+hierarchy under benches/diodes_*.inc) that multiplies each kit diode model's rs by 1e12 through
+``altermod``. That restores the resistance that the kit intends, 2.1 ohm for the 420 um2 junction.
+Areas, perimeters and every other parameter stay the kit's. The well-diode bench prints the drift
+without this block, so the defect stays visible.
+
+Body diodes of the switch
+-------------------------
+
+With the rs restored, every transient that contained the shunt arms still stopped with "timestep
+too small" near 70 ns of the supply ramp, at the internal node of a diode_pw2nd_05v5 body diode
+(build/dev/trial_sw.sp: four level shifters, the on-level and nb_spdt). Removing only the shunt
+arms' pw2nd diodes let the run finish, and so did 600 um shunt devices. Extra node capacitance
+(``cshunt`` up to 1e-13) and tighter tolerances did not help in the whole circuit. Model parameter
+changes other than rs made no difference through ``altermod``.
+
+The body diode is the n+ to p-well junction of a 2 x 2 um diffusion tied to the gate. It is now
+simulated through the junctions of an nfet_01v8 with drain, gate and source tied to the arm gate and
+its body in the well (2 um2 a side, so the same 4 um2 of n+). BSIM4's junction model converges where
+the level-3 diode did not. The switch bench then gave 0.73 dB IL and 58.7 dB isolation at 1.9 GHz at
+tt, and the off wells sat at -0.99 V, close to the earlier hand runs with rs set to zero.

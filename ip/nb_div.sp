@@ -1,0 +1,41 @@
+* nb_div: 1:2 resistor divider for the VNEG loop, with leg switch and INN replica
+.subckt nb_div VDD VSS VREF DIV_ON TAP INN VNEG
+
+* enable inverter
+xinv_p div_off DIV_ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xinv_n div_off DIV_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+
+* leg switch
+* 20/0.15 um keeps the drop under 0.2 mV at 1 uA, under 0.4 mV at the rail, with the gate
+* only about 1 V over VREF at the slow corner.
+xon top DIV_ON VREF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.63 pd=12.3 ps=15.4
+xoff top div_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* divider, 600 kohm units
+* 1265 um of res_high_po at 0.69 um width gives 600 kohm, so 1 uA flows at VNEG = -1.2 V.
+xrtop top TAP VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xrbot1 TAP mid VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xrbot2 mid VNEG VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+
+* compensation
+* C = 1 pF (22 x 22 um). 2C across the top unit and C across the bottom pair give the same
+* 1:2 ratio at high frequency as at DC, and the 3 pF at TAP swamps the comparator's input
+* (about 50 fF) and holds its 6 fC kick to about 2 mV.
+xctop1 top TAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xctop2 top TAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcbot TAP VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* INN replica
+* 600 kohm in parallel with 1.2 Mohm is the 400 kohm that TAP sees, and 3C matches its
+* capacitance, so both comparator inputs move alike under kickback.
+xrrep1 INN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xrrep2 INN rep VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xrrep3 rep VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xcrep1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrep2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrep3 INN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* end dummies
+xrdum1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+xrdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1265
+.ends nb_div
