@@ -7,3 +7,15 @@ calibration in half the expected time. Every clock edge passed through the unkno
 Verilog counts both 0 to X and X to 1 as a rising edge, so each cycle counted twice. The bridges
 now have one threshold at VDD/2 (in_low = in_high), and the same deck gave 3.15 us from EN to the
 end of calibration, as designed.
+
+No co-simulation after a reset
+------------------------------
+
+The first top bench ran its second case (supply ramp with EN tied high) after ``alterparam`` and
+``reset``. Two things broke there. The reset reloaded the kit's diode models, so the series
+resistance restored by altermod was lost and the run crawled (doc/notes/kit_diodes.rst). With that
+restored again, d_cosim came back with no ports ("mismatched XSPICE/co-simulator input counts: 5/0"),
+so the logic stood still for the whole second case. The top bench now runs both cases in one
+transient: after the 15 us of disable the supply goes down for 1 us and ramps again with EN tied to
+it. The rail bench's mid-code run still uses a reset and must be rebuilt the same way before its rows
+can be measured.
