@@ -81,7 +81,16 @@ make test       # own tests, signoff run on every configuration, open items
 Each bench run is one ngspice process on one thread. The times below are the wall time of each run
 folder at tt in the last `make test`, on an otherwise idle 8-core machine.
 
-CPU_ROWS
+| bench | simulated | time at tt |
+|---|---|---|
+| top | 54.5 us, both cases | 984 s |
+| ivdd | 26 us | 531 s |
+| h3 | 8.9 ns at 0.9 GHz | 4 s |
+| switch | operating point and AC | about 1 s a temperature |
+| rail | 34 us in two runs | stopped at its one-minute time-out |
+
+The last `make test` on a clean clone with an empty HOME took 21 minutes of wall time and ended with
+SIGNOFF OPEN for namib (every failing row listed), SIGNOFF PASS for cases and "25 passed, 0 failed".
 
 The rail bench needs about 10 to 15 minutes a run and its rows ask for 21 runs, so its time-out is
 set to one minute and its rows are pending (signoff/pending). With it, CI would take over an hour.
