@@ -39,7 +39,6 @@ Rows marked pending are listed, with their reasons, in signoff/pending.
 | RF stress, raw peak (V) | 1.98 | 1.83 | 1.66 | 2.00 | h3 bench, pending at fast |
 | POR release on a 1 ms ramp (V) | 1.55 to 1.62 | 1.568 | 1.572 | 1.568 | blk_por in signoff/cases.toml |
 | clamp to 1 mV (us) | 2 | 0.21 | 0.24 | 0.18 | blk_clamp in signoff/cases.toml |
-
 | whole circuit, rail error (mV) | 25 | 3.1 | 116 | 2.1 | top bench, pending at slow |
 | calibration before RDY (ns) | 0 or more | 893 | 1561 | 645 | top bench |
 | plate edges with EN low | 0 | 1 | 2 | 1 | top bench, pending |
