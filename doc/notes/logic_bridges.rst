@@ -19,3 +19,12 @@ so the logic stood still for the whole second case. The top bench now runs both 
 transient: after the 15 us of disable the supply goes down for 1 us and ramps again with EN tied to
 it. The rail bench's mid-code run still uses a reset and must be rebuilt the same way before its rows
 can be measured.
+
+Open: top bench threshold
+-------------------------
+
+A blanket edit of the top bench's measurement thresholds also set its adc_bridge to in_low =
+in_high = 0.8 V in place of VDD/2 (benches/rail_setup.inc has VDD/2). One threshold still holds, so
+no edge is counted twice, but at fast the logic samples CLK, EN, SEL, CMP and POR_OK at 40 % of the
+supply. It was found after the last CI run and is not mended yet, because the top bench's figures in
+signoff/pending and the README come from that run.
