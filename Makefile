@@ -1,13 +1,14 @@
 # Namib-Bias build, main simulation and tests
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LOGIC := build/rtl/namib_ctrl build/rtl/rail_ctrl
+LOGIC := build/rtl/namib_ctrl build/rtl/bench_ctrl
 
-.PHONY: all logic lock sim test diodes
+.PHONY: all logic layout plots lock sim test diodes
 
-all: logic lock
+all: logic layout lock
 
 logic: $(LOGIC)
 
@@ -16,9 +17,29 @@ build/rtl/namib_ctrl: rtl/namib_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/rail_ctrl: benches/rail_ctrl.sv rtl/namib_ctrl.sv
+build/rtl/bench_ctrl: benches/bench_ctrl.sv rtl/namib_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# drawn core, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := nb_ls nb_pump nb_nov nb_comp
+
+layout: build/layout/core.stamp
+
+build/layout/core.stamp: layout/core.tcl $(wildcard layout/nb_*.tcl)
+	@rm -rf build/layout; mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+	    [ -s build/layout/$$cell.mag ] || { echo "layout: $$cell was not drawn"; exit 1; }; \
+	done
+	@touch $@
+
+# layout plots for the docs, committed
+plots: layout
+	klayout -zz -r tools/layout_png.py -rd gds_dir=build/layout -rd png_dir=doc \
+	    -rd cells="$(DRAWN)"
 
 # altermod blocks for the kit diodes, one a bench hierarchy
 SWITCH_TOPS := $(foreach s,a b,xvon$(s)=nb_von xls1$(s)=nb_ls xlh1$(s)=nb_ls xls2$(s)=nb_ls xlh2$(s)=nb_ls xsw$(s)=nb_spdt)
@@ -27,6 +48,11 @@ diodes:
 	tclsh tools/diode_rs.tcl $(SWITCH_TOPS) > benches/diodes_switch.inc
 	tclsh tools/diode_rs.tcl xvon=nb_von xls1=nb_ls xlh1=nb_ls xls2=nb_ls xlh2=nb_ls xsw=nb_spdt > benches/diodes_h3.inc
 	tclsh tools/diode_rs.tcl xdut=nb_clamp xoff=nb_clamp > benches/diodes_clamp.inc
+	tclsh tools/diode_rs.tcl xvon=nb_von xls=nb_ls > benches/diodes_ls.inc
+	tclsh tools/diode_rs.tcl xvon=nb_von xlsc=nb_ls xclamp=nb_clamp xls0=nb_ls xls1=nb_ls xls2=nb_ls xls3=nb_ls > benches/diodes_clamp_ramp.inc
+	tclsh tools/diode_rs.tcl xdut_wells=nb_pump_wells > benches/diodes_pump.inc
+	tclsh tools/diode_rs.tcl xmain_wells=nb_pump_wells xboost_wells=nb_pump_wells \
+	    xalone_wells=nb_pump_wells > benches/diodes_pump_start.inc
 
 lock:
 	$(SIGNOFF) lock

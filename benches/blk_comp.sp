@@ -157,295 +157,57 @@ let ivdd_steady_ua = -isteady*1e6
 echo "ivdd_steady_ua = $&ivdd_steady_ua"
 
 * stress with INP held at -0.45 V and then at +0.45 V
-* The input is held rather than stepped, since TAP moves over microseconds.
+* The input is held rather than stepped, since TAP moves over microseconds. The thin-oxide
+* figure is the spread between the highest and the lowest node that any 1.8 V device touches,
+* at each time point, so it bounds every terminal pair. The files go to the 1 ns rule of
+* tools/stress.tcl, and the raw peak is printed here.
+define max2(p, q) (p + q + abs(p - q)) / 2
+define min2(p, q) (p + q - abs(p - q)) / 2
+set thin_nodes = ( strobe t0 t4 cal xdut.reset xdut.tail xdut.common xdut.decided xdut.nor1 xdut.undecided xdut.latch_p xdut.latch_n xdut.drain_p xdut.drain_n xdut.q1 xdut.qb1 cmp xdut.cmp_b xdut.trim0_bar xdut.trim4_bar xdut.cal_bar xdut.seg0_p xdut.seg0_n xdut.seg4_p xdut.seg4_n xdut.seg_cal xdut.seg_center xdut.seg_spare )
 set stress_thin = 0
 set stress_pair = 0
 set common_max = 0
+set case = 1
 foreach vin -0.45 0.45
-alterparam din = $vin
-alterparam dstep = 0
-reset
-tran 20p 60n
-let st = $stress_thin
-let sp = $stress_pair
-let cm = $common_max
-let s = vecmax(abs(v(strobe) - v(vdd)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(strobe) - 0))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(strobe) - v(xdut.reset)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t0) - v(vdd)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t0) - v(xdut.common)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t0) - v(xdut.seg0_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t4) - v(vdd)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t4) - v(xdut.common)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(t4) - v(xdut.seg4_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - 0))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.cal_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.common)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.decided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.drain_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.drain_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.latch_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.latch_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.nor1)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.reset)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg0_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg0_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg4_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg4_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg_cal)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg_center)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.seg_spare)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.tail)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.trim0_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.trim4_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(vdd) - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.common)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.drain_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.latch_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.latch_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.reset)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.seg_center)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(0 - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.cal_bar) - v(xdut.common)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.cal_bar) - v(xdut.seg_cal)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.decided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg0_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg0_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg4_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg4_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg_cal)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg_center)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.seg_spare)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.tail)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.trim0_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(xdut.trim4_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.decided) - v(xdut.tail)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.decided) - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.drain_n) - v(xdut.latch_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.drain_n) - v(xdut.latch_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.drain_p) - v(xdut.latch_n)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.drain_p) - v(xdut.latch_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.drain_p) - v(xdut.reset)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.latch_n) - v(xdut.latch_p)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.latch_n) - v(xdut.nor1)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.latch_n) - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.latch_p) - v(xdut.reset)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.latch_p) - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.nor1) - v(xdut.undecided)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.reset) - v(xdut.tail)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.seg0_p) - v(xdut.trim0_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.seg4_p) - v(xdut.trim4_bar)))
-if s > st
-  let st = s
-end
-let s = vecmax(abs(v(xdut.common) - v(inp_pin)))
-if s > sp
-  let sp = s
-end
-let s = vecmax(v(xdut.common))
-if s > cm
-  let cm = s
-end
-set stress_thin = "$&st"
-set stress_pair = "$&sp"
-set common_max = "$&cm"
-end
-echo "stress_thin_v = $stress_thin"
+  alterparam din = $vin
+  alterparam dstep = 0
+  reset
+  tran 5p 60n
+  let st = $stress_thin
+  let sp = $stress_pair
+  let cm = $common_max
+  let top = v(vdd)
+  let bottom = 0*v(vdd)
+  foreach node $thin_nodes
+    let top = max2(top, v($node))
+    let bottom = min2(bottom, v($node))
+  end
+  let spread = top - bottom
+  let s = vecmax(spread)
+  if s > st
+    let st = s
+  end
+  let s = vecmax(abs(v(xdut.common) - v(inp_pin)))
+  if s > sp
+    let sp = s
+  end
+  let s = vecmax(v(xdut.common))
+  if s > cm
+    let cm = s
+  end
+  set wr_singlescale
+  set wr_vecnames
+  if $case = 1
+    wrdata stress_1.txt spread
+  else
+    wrdata stress_2.txt spread
+  end
+  set case = 2
+  set stress_thin = "$&st"
+  set stress_pair = "$&sp"
+  set common_max = "$&cm"
+end
+echo "stress_peak_v = $stress_thin"
 echo "stress_pair_v = $stress_pair"
 echo "common_max_v = $common_max"
 

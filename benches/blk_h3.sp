@@ -21,22 +21,28 @@ rant emf ant 50
 rrf1 rf1 0 50
 rrf2 rf2 0 50
 * Start from the settled throw state. The operating point search fails on the floating wells
-* here, so the run starts from these values with uic.
-.ic v(vneg)=-1.2 v(von)={0.982*vdd} v(xls1.x)=-1.2 v(xls1.y)={vdd} v(gs1)={0.982*vdd}
+* here, so the run starts from these values with uic. VON is the level that blk_von settles to at
+* each corner supply, because its reservoir moves by only millivolts in this run.
+.param von0 = {vdd > 1.9 ? 1.878 : (vdd > 1.7 ? 1.777 : 1.62)}
+.ic v(vneg)=-1.2 v(von)={von0} v(xls1.x)=-1.2 v(xls1.y)={vdd} v(gs1)={von0}
 + v(xsw.xser1.b1)=0 v(xsw.xser1.b2)=0 v(xsw.xser1.b3)=0 v(xsw.xser1.b4)=0
-+ v(xsw.xser1.g1)={0.982*vdd} v(xsw.xser1.g2)={0.982*vdd} v(xsw.xser1.g3)={0.982*vdd} v(xsw.xser1.g4)={0.982*vdd}
++ v(xsw.xser1.g1)={von0} v(xsw.xser1.g2)={von0} v(xsw.xser1.g3)={von0} v(xsw.xser1.g4)={von0}
 + v(xlh1.x)={vdd} v(xlh1.y)=-1.2 v(gh1)=-1.2 v(xsw.xsh1.b1)=-0.6
 + v(xsw.xsh1.b2)=-0.6 v(xsw.xsh1.b3)=-0.6 v(xsw.xsh1.b4)=-0.6 v(xsw.xsh1.g1)=-1.2
 + v(xsw.xsh1.g2)=-1.2 v(xsw.xsh1.g3)=-1.2 v(xsw.xsh1.g4)=-1.2 v(xls2.x)={vdd}
 + v(xls2.y)=-1.2 v(gs2)=-1.2 v(xsw.xser2.b1)=-0.3 v(xsw.xser2.b2)=-0.3
 + v(xsw.xser2.b3)=-0.3 v(xsw.xser2.b4)=-0.3 v(xsw.xser2.g1)=-1.2 v(xsw.xser2.g2)=-1.2
 + v(xsw.xser2.g3)=-1.2 v(xsw.xser2.g4)=-1.2 v(xlh2.x)=-1.2 v(xlh2.y)={vdd}
-+ v(gh2)={0.982*vdd} v(xsw.xsh2.b1)=0 v(xsw.xsh2.b2)=0 v(xsw.xsh2.b3)=0
-+ v(xsw.xsh2.b4)=0 v(xsw.xsh2.g1)={0.982*vdd} v(xsw.xsh2.g2)={0.982*vdd} v(xsw.xsh2.g3)={0.982*vdd}
-+ v(xsw.xsh2.g4)={0.982*vdd}
++ v(gh2)={von0} v(xsw.xsh2.b1)=0 v(xsw.xsh2.b2)=0 v(xsw.xsh2.b3)=0
++ v(xsw.xsh2.b4)=0 v(xsw.xsh2.g1)={von0} v(xsw.xsh2.g2)={von0} v(xsw.xsh2.g3)={von0}
++ v(xsw.xsh2.g4)={von0}
++ v(xsw.xser1.dnw)={vdd} v(xsw.xsh1.dnw)={vdd} v(xsw.xser2.dnw)={vdd} v(xsw.xsh2.dnw)={vdd}
 
 * +10 dBm available from 50 ohm is 2 V peak of EMF
 vemf emf 0 dc 0 sin(0 2 0.9G)
+
+.include $ROOT/ip/nb_spdt.sp
+.include $ROOT/benches/diodes_h3.inc
 
 .control
 set num_threads=1

@@ -23,6 +23,8 @@ cg2 g2 0 1p
 cg3 g3 0 1p
 cg4 g4 0 1p
 
+.include $ROOT/benches/diodes_ls.inc
+
 .control
 set num_threads=1
 tran 0.2n 7u 0 1n

@@ -2,13 +2,20 @@ nb_pump output conductance with every decision a transfer
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
 vhi hi 0 {vdd}
-xnov vdd 0 clk hi hi hi strobe b1 b2 nb_nov
+vlo lo 0 0
+xnov vdd 0 clk hi hi hi lo strobe b1 b2 b3 b4 nb_nov
 cstrobe strobe 0 40f
-xdut 0 b1 b2 vneg vdd nb_pump
+cb3 b3 0 1p
+cb4 b4 0 1p
+xdut 0 b1 b2 vneg vdd xdut_w1 xdut_w2 xdut_n1 xdut_n2 nb_pump
+xdut_wells 0 vdd xdut_w1 xdut_w2 xdut_n1 xdut_n2 nb_pump_wells
 vneg vneg 0 -1.0
 .ic v(xnov.q)=0 v(xnov.qb)={vdd} v(xnov.m)=0 v(xnov.mb)={vdd}
 
+.include $ROOT/benches/diodes_pump.inc
+
 .control
+set num_threads=1
 
 foreach vn -1.0 -1.14 -0.6 -1.2
   alter vneg dc=$vn

@@ -65,6 +65,9 @@ rrf2b rf2b 0 50
 + v(xswb.xsh2.g4)=-1.2
 vemfb emfb 0 dc 0 ac 1
 
+.include $ROOT/ip/nb_spdt.sp
+.include $ROOT/benches/diodes_switch.inc
+
 .control
 set num_threads=1
 

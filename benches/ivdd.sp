@@ -1,11 +1,18 @@
 Namib-Bias supply current in regulation at 5 uA
-.include $ROOT/benches/rail_setup.inc
+
+vsup vdd_src 0 pwl(0 0 200n {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
+vsel sel_src 0 0
+vmid mid_src 0 0
+
+.include $ROOT/benches/namib_bench.inc
 
 .control
 set num_threads=1
 save v(vneg) i(vsup)
-tran 5n 26u
-meas tran supply avg i(vsup) from=16u to=26u
+tran 5n 14u
+meas tran supply avg i(vsup) from=10u to=14u
 let ivdd_ua = -supply * 1e6
 echo "ivdd_ua = $&ivdd_ua"
 .endc

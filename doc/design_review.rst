@@ -22,24 +22,24 @@ Findings on the first plan
        22 us) could not both close.
      - blocks ripple or start-up
      - One plate swap a decision on each CLK edge (40 M/s), reservoir 150 pF, k >= 30 uA/V at slow.
-     - rail.ripple_mv and rail.t_good_us at every corner. Not measured in CI (the rail bench times out, listed). Development run at tt: 7.1 mV, 11.1 us. At slow the top bench's rail was not settled 14.5 us after EN (listed under function).
+     - rail.ripple_mv and rail.t_good_us at every corner over six samples (rows D1 and D2).
    * - 2
      - After a throw change the newly-on arm's wells stay near VNEG, so gate to body reaches VDD +
        0.5 V for milliseconds.
      - breaks stress
      - A small nfet_01v8 from each well to its device's source, gated by that device's gate.
-     - top.vmax_v with SEL toggled in regulation. 1.80 V tt, 1.62 V slow, 1.9801 V fast, the last on the supply column (listed).
+     - top.vmax_v with SEL toggled in regulation (row D13).
    * - 3
      - VREF pulls VNEG positive through the divider while the clamp's shifter has no supply.
      - breaks rail_off
      - Leg switch at the divider's top, VSS unless DIV_ON (nb_div).
-     - top.rail_off_mv from the supply ramp on. 10.08 mV tt, 9.53 mV slow, 11.08 mV fast, still open: the deep n-well junctions lift VNEG during the ramp before the clamp works (listed).
+     - top.rail_off_mv from the supply ramp on (row D12, still open).
    * - 4
      - No power-on reset. With EN tied high the flops start arbitrary, so arms can overlap and RDY
        can start high.
      - breaks no_overlap and cal_first
      - nb_por, reset = EN and POR_OK, second top run with EN tied to VDD.
-     - top.arm_overlap_ns and top.good_after_cal_ns, run 2. Overlap 0 ns at tt and slow, 1376 ns at fast (listed). good_after_cal 893, 1561 and 645 ns.
+     - top.arm_overlap_ns and top.good_after_cal_ns, run 2 (rows D5 and D6).
    * - 5
      - Pump devices see 2 VDD - abs(VNEG), up to 3.96 V, and a PMOS drain in the shared deep n-well
        can forward bias.
@@ -47,7 +47,7 @@ Findings on the first plan
      - All pump switches g5v0d10v5. NMOS p-wells switched to the lower of F and VNEG. The PMOS now
        sit in their own n-wells switched to the higher of F and VSS, outside the deep n-well (see
        row A5).
-     - benches/blk_pump.sp and top.vpeak_v. k 31.5 uA/V at slow and -1.14 V (helper runs with the rs fix). The top stress columns hold the switch devices and the supply, not the pump's g5v0d10v5 devices.
+     - benches/blk_pump.sp and top.vpeak_v. k 30.5 uA/V at slow and -1.14 V with the diode rs restored (blk_pump, pump_k_slow in signoff/cases.toml). The top stress columns hold the switch devices and the supply, not the pump's g5v0d10v5 devices.
    * - 6
      - A 2 ns gap between the plates refills a flying node and wastes 20 to 60 % of the charge.
      - blocks start-up at slow
@@ -59,41 +59,42 @@ Findings on the first plan
      - INN replica of the tap's impedance (400 kohm and 3 pF) in nb_div. Calibration grounds the
        divider's top with VNEG clamped.
      - benches/blk_comp.sp: 6 fC a decision, 11 mV on INP but 0.35 mV between the inputs at tt.
-       rail.rail_mean_v over mismatch. Not measured over mismatch in CI (listed). Top bench at tt: mean -1.1974 V.
+       rail.rail_mean_v over six samples at every corner (row D1).
    * - 8
      - The comparator's input pair sees 1.983 V when TAP sits below ground at fast.
      - breaks stress
      - Thick-oxide input pair and NMOS-only switches at INP.
-     - benches/blk_comp.sp: 1.70 V on the pair at tt. The reset switches still reach 2.04 V for
-       tens of picoseconds at fast (open, listed).
+     - benches/blk_comp.sp: 1.70 V on the pair at tt. The inner nodes are still open (row D15).
    * - 9
      - RF stress on the on arm at +10 dBm, and a 1 ns stress window that cannot see it.
      - breaks stress_rf
      - h3.vmax_v is the raw peak. nb_von keeps the on level at 0.982 VDD (1.944 V at 1.98 V). Body
        switches tie the on wells to their sources.
-     - h3.vmax_v at every corner. 1.83 V tt, 1.66 V slow, 2.005 V fast (listed).
+     - h3.vmax_v at every corner (row D14).
    * - 10
      - A plain 5-step search leaves up to 1 LSB, and the VREF source drop is not trimmed: 24.5 of
        25 mV.
      - costs mean-rail margin
      - Rounding by a half-LSB branch that CAL switches in, divider at 1 uA.
-     - benches/blk_comp.sp: CAL step 0.49 LSB. rail.rail_mean_v. Not measured in CI (the rail bench times out, listed). Development run at tt: 7.1 mV, 11.1 us. At slow the top bench's rail was not settled 14.5 us after EN (listed under function).0
+     - benches/blk_comp.sp: CAL step 0.49 LSB. rail.rail_mean_v at every corner over six samples
+       (see row D1).
    * - 11
      - pump_edges_off counted the edge that stops the pump.
      - false failure
      - The toggle makes no stopping edge. The figure counts edges later than 10 ns after EN falls.
-     - top.pump_edges_off. Not measured in CI (the rail bench times out, listed). Development run at tt: 7.1 mV, 11.1 us. At slow the top bench's rail was not settled 14.5 us after EN (listed under function).1
+     - top.pump_edges_off (see row D11).
    * - 12
      - CI time of the rail bench, 21 runs of two start-ups.
      - costs CI time
      - Mid-code run starts from VNEG = -1.2 V for 8 us.
-     - CI wall time in the README. Not measured in CI (the rail bench times out, listed). Development run at tt: 7.1 mV, 11.1 us. At slow the top bench's rail was not settled 14.5 us after EN (listed under function).2
+     - CI wall time in the README (see row D3).
    * - 13
      - The supply-current row misses the logic, which runs as co-simulation.
      - costs current margin
      - Separate ivdd bench at tt. Its row stays pending until the flow's netlist runs on the kit's
        cells.
-     - ivdd.ivdd_ua. Not measured in CI (the rail bench times out, listed). Development run at tt: 7.1 mV, 11.1 us. At slow the top bench's rail was not settled 14.5 us after EN (listed under function).3
+     - ivdd.ivdd_ua. The logic still runs as co-simulation and draws nothing there (listed as
+       ivdd_logic).
 
 Cases from the second reading
 -----------------------------
@@ -171,7 +172,7 @@ Changes made while building
        and k fell to 28 uA/V.
      - blocks start-up
      - Each PMOS in its own n-well switched to the higher of its plate and VSS.
-     - benches/blk_pump.sp: k 31.5 uA/V at slow and -1.14 V.
+     - benches/blk_pump.sp: k 30.5 uA/V at slow and -1.14 V (31.5 before the diode rs was restored).
    * - A6
      - The kit's diode models lose their series resistance scaling in ngspice, and the pw2nd body
        diode stops the transient.
@@ -189,6 +190,164 @@ Changes made while building
    * - A8
      - The rail bench needs 10 to 15 CPU-minutes a run, and its rows ask for 21 runs.
      - costs CI time
-     - The bench times out after a minute in CI and its rows are listed, with figures from a
-       development run at tt, until the bench is made cheaper.
-     - signoff/pending.
+     - Superseded by rows D1 and D3: the bench is now 18.5 us long and every run finishes.
+     - rail rows in CI.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+These cases were measured on the design as it stood with the whole circuit running at tt only. The
+figures are from the schematic unless a row says extracted, and CI figures are from the last
+``make test`` run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, result
+   * - D1
+     - The rail rows never had a figure. The bench's ``reset`` before the mid-code run stopped
+       d_cosim, and a one-minute time-out stopped every run.
+     - blocks rail rows
+     - One transient: after the 2 us window at 13 us the wrapper (benches/bench_ctrl.sv) holds
+       the trim at mid code, and a second 2 us window starts at 16.5 us. The rail, ivdd and top
+       benches share benches/namib_bench.inc. The time-out is 60 minutes.
+     - rail.rail_mean_v, ripple_mv, t_good_us and pretrim_err_mv at every corner over six samples
+       in CI. A 2 us window and a 10 us window in one run at tt agreed: -1.1970 V both, ripple
+       4.70 and 5.25 mV (development run with the boost plates tied low).
+   * - D2
+     - Start-up at slow took about 16.7 us from EN, against the 13.3 us budget.
+     - costs start-up margin
+     - A second nb_pump that swaps with the first from loop closure until RDY (BOOST from
+       namib_ctrl, plates B3 and B4 from nb_nov). nb_por releases faster after a quick ramp
+       (4.26 to 3.08 us at slow).
+     - boost_start in signoff/cases.toml: 4.35 us at slow against 9.55 us for one pump.
+       rail.t_good_us at slow: 9.89 to 10.56 us over seven runs (schematic core).
+   * - D3
+     - A whole-circuit run costs about 20 CPU-seconds a simulated microsecond.
+     - costs CI time
+     - The bench length is the lever: the rail bench is 18.5 us with both cases, the ivdd bench
+       14 us.
+     - CI wall time in the README.
+   * - D4
+     - Comparator offset sigma 5.2 to 6.3 mV at tt, a trim range of only 17 to 18 mV at slow, and
+       a code set at slow that drifts at fast because the segment LSB scales with n kT/q.
+     - costs mean rail
+     - None landed. Three attempts are recorded in doc/notes/nb_comp.rst: a resistor-ratio trim at
+       the INN replica (settles through 1.2 us, far too slow for the search), a ratiometric trim
+       pair (LSB still moves 3.5 to 6 % from slow to fast, 2 uA from VREF), and a larger pair with
+       doubled segments (range at slow fell to 15 mV).
+     - comp_range_lo, comp_range_hi and comp_trim_drift in signoff/cases.toml, listed. Range 17.9
+       and 16.7 mV at slow, drift residual -2.6 to -7.7 mV at TAP.
+   * - D5
+     - nb_por kept its delay charge when VDD fell, so POR_OK rose at 0.5 V on the next ramp.
+     - breaks no_overlap and cal_first
+     - Native diodes drain the delay and comparator nodes into VDD, a low-Vt PMOS resets the
+       Schmitt stage, and an NMOS holds the delay node while the comparator reads low.
+     - por_brownout and por_brown_release in signoff/cases.toml: at most 0.45 mV, release 1.565
+       to 1.568 V. Planted fault tests/faults/por_no_discharge.patch is caught by por_brownout.
+   * - D6
+     - VON held 0.98 V after VDD fell, so an arm commanded off had its gate at 0.37 V (fast).
+     - breaks no_overlap
+     - nb_von: a three-diode knee, a low-Vt PMOS that empties VON into VDD when the supply falls,
+       and a ramp follower.
+     - off_gate_drop in signoff/cases.toml: 0.07 to 0.11 mV. top.arm_overlap_ns 0 at fast.
+   * - D7
+     - IL at slow and 85 C was 0.99 dB with no series resistance from ANT to the throws.
+     - costs IL margin
+     - met4 straps in the arms (0.64 ohm at ANT and RF, 0.1 ohm between devices), each arm's deep
+       n-well fed through 50 kohm, series devices 600 to 750 um.
+     - switch.il_1g9_db 0.80 dB at slow and 85 C, isolation 41.8 to 44.6 dB. A series arm now
+       pulls 9 pC into VNEG when it turns off (7 pC before).
+   * - D8
+     - nb_cres put met4 at VNEG for one MIM layer and at VSS for the other, which cannot be drawn.
+       nb_von's reservoir had the same stack.
+     - blocks layout
+     - The cap_mim_m3_2 devices are turned over, so that met4 is the shared plate.
+     - reservoir in signoff/blocks.toml.
+   * - D9
+     - The pump block benches stopped at 5 ns, block figures came from an uncommitted
+       configuration, and this table had damaged cells.
+     - costs review
+     - Every block bench runs from signoff/cases.toml (own rows) or signoff/blocks.toml (printed
+       figures). Table repaired.
+     - Both configurations in CI.
+   * - D10
+     - The nfet junction that stands in for the body diode had not been compared with
+       diode_pw2nd_05v5.
+     - costs confidence in the switch
+     - benches/blk_body_diode.sp compares them. The kit diode was tried once more in the arms.
+     - Forward current 1.11 to 1.14 times the kit diode's, capacitance 1.08 to 1.09 times. The kit
+       diode still stops the top bench at 0.705 us on the supply ramp (doc/notes/kit_diodes.rst).
+   * - D11
+     - Plate edges with EN low: 1 to 2 on the supply ramp.
+     - breaks pump_off
+     - With EN low nothing drove the toggle flop, and large time steps flipped it. EN now holds the
+       flop at Q = 0. The top bench also counted a parked plate as an edge when the supply fell
+       through 1.2 V, so a step now counts only when the supply is up at both ends.
+     - nov_power_edges in signoff/cases.toml: 0. top.pump_edges_off in CI.
+   * - D12
+     - VNEG moves with the supply while the IP is held off: the deep n-wells under the VNEG
+       p-wells (shifters and clamp) couple about 1 % of every supply step into the 150 pF rail,
+       and the clamp's gate lags the supply.
+     - breaks rail_off
+     - The VON ramp follower lets the clamp turn on earlier, which holds the first ramp to 9.8 mV
+       at fast (development run). The supply fall in the top bench's second run still pulls VNEG
+       to -15.9 mV at fast. Open: the deep n-wells of the shifters and the clamp could sit at
+       VSS, which the drawn shifter does not allow yet.
+     - top.rail_off_mv, listed.
+   * - D13
+     - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
+       with about 60 uA flowing back into the supply (development run of the landed top bench).
+       The arms' deep n-wells, tied straight to VDD, were the likely path.
+     - breaks stress
+     - The arms' deep n-wells are fed through 50 kohm (row D7).
+     - top.vmax_v 1.98 V at fast.
+   * - D14
+     - h3.vmax_v was 2.005 V at fast with the on level at 1.944 V.
+     - breaks stress_rf
+     - The nb_von knee holds VON at 1.878 V at 1.98 V, ff and 85 C, and within 1.5 % of VDD at
+       1.62 V.
+     - h3.vmax_v 1.910 V at fast, 1.814 V tt, 1.661 V slow.
+   * - D15
+     - Inner nodes of nb_comp span more than 1.98 V at fast (reset switches, tail, latch).
+     - breaks stress
+     - None yet.
+     - comp_stress in signoff/cases.toml: 1.983 V for 1 ns at fast (2.18 V raw), listed.
+   * - D16
+     - Review case C2 and a SEL change inside the dead time were not in the top bench, and the top
+       bench sampled its logic inputs at 0.8 V.
+     - costs coverage
+     - The top bench has a 100 ns EN pulse in regulation with a second calibration and window,
+       and SEL changes twice inside the dead time. The bridges sample at VDD/2.
+     - top bench in CI: three RDY rises, three windows.
+   * - D17
+     - The drawn cells have no well junctions in their extracted netlists, because Magic extracts
+       none.
+     - costs accuracy
+     - The shifters' wells hang in namib_analog beside each instance, and nb_pump's switched wells
+       are ports with their junctions in nb_pump_wells, all with the drawn areas.
+     - namib rows on the extracted core.
+   * - D18
+     - The drawn nb_nov made a strobe of 9.7 to 16.2 ns, against about 6 ns on the schematic,
+       because wiring loads its starved receiver.
+     - costs comparator timing
+     - The delay line is 400 um in place of 580 um.
+     - signoff/nb_nov.toml: 6.15 and 6.80 ns at tt, 8.91 and 11.03 ns at slow, extracted.
+   * - D19
+     - The drawn nb_comp did not decide within a 6 ns strobe at slow, and its LSB rose to 2.21 mV
+       at tt and 2.99 mV at fast with the wiring on its drains. It also shows a systematic offset
+       of 5 to 7.5 mV, which the trim removes.
+     - costs mean rail
+     - The block row now uses the strobe width that the drawn nb_nov makes at each corner (8.9 ns
+       at slow). The LSB is open.
+     - comp_lsb in signoff/nb_comp.toml: 1.44 mV at slow, 2.21 and 2.99 mV at tt and fast, listed.
+   * - D20
+     - A slip in the drawn core must be caught.
+     - none
+     - Planted fault tests/faults/ls_open_latch.patch leaves out one via2 of the shifter's latch.
+     - signoff/nb_ls.toml: caught by LVS.

@@ -40,12 +40,13 @@ xs3 b3 g3 n3 b3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1
 xs4 b4 g4 B  b4 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * wells
-* a 21 x 9 um p-well a device, one deep n-well under the arm
-xpw1 b1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
-xpw2 b2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
-xpw3 b3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
-xpw4 b4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1100 perim=140
+* a 21 x 9 um p-well a device, one deep n-well under the arm, fed through 50 kohm as in nb_arm_ser
+xpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
+xpw2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
+xpw3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
+xpw4 b4 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=190 perim=60
+xdnw VSS dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1100 perim=140
+xrdnw VDD dnw VSS sky130_fd_pr__res_high_po w=0.69 l=106
 
 * wire loads
 cw_a  A  VSS 8f    $ RF strap along the stack

@@ -58,6 +58,12 @@ xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8
 xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2
 xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
 
+* dummy segments
+* The gap rows of the drawn trim array hold one unit each, with its source on its drain.
+* Their gates share the column's poly, so they load INP and INN and stay in the netlist.
+xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+
 * segment switches
 * in the source, so a switched unit leaves the drain load unchanged
 xsw0_p seg0_p trim0_bar common VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2

@@ -9,7 +9,10 @@ xinv_n div_off DIV_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * 20/0.15 um keeps the drop under 0.2 mV at 1 uA, under 0.4 mV at the rail, with the gate
 * only about 1 V over VREF at the slow corner.
 xon top DIV_ON VREF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.63 pd=12.3 ps=15.4
-xoff top div_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The off switch is as wide as the on switch. TAP has 2 pF to the top node, and during the
+* trim search a 1 um switch let the top node float for tens of ns under the comparator's kick,
+* so TAP and INN moved apart by several mV at each decision.
+xoff top div_off VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.63 pd=12.3 ps=15.4
 
 * divider, 600 kohm units
 * 1265 um of res_high_po at 0.69 um width gives 600 kohm, so 1 uA flows at VNEG = -1.2 V.

@@ -20,12 +20,4 @@ xn2 y x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 xpo OUT x VON  VON  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xno OUT x VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* deep n-well under the VNEG p-well
-xpw VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=58
-
-* wire loads
-cw_x x VSS 3f        $ latch node to output gates
-cw_y y VSS 2f
-cw_out OUT VSS 10f   $ output to the arm gate feed
 .ends nb_ls

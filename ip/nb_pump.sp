@@ -1,5 +1,5 @@
 * nb_pump: cross-coupled negative charge pump
-.subckt nb_pump VSS B1 B2 VNEG VDD
+.subckt nb_pump VSS B1 B2 VNEG VDD W1 W2 N1 N2
 
 * flying caps
 * 22 x 22 um, about 1 pF: 40 uA/V of ideal k at 40 M transfers/s
@@ -31,17 +31,6 @@ xw1b W1 F1 VNEG W1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xw2a W2 VNEG F2 W2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xw2b W2 F2 VNEG W2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wells
-* one 12 x 8 um p-well a side in a 30 x 20 um deep n-well at VDD, and a 24 x 8 um n-well a PMOS
-xpw1 W1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40
-xpw2 W2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
-* The kit has no n-well to substrate diode, so ps2dn stands in for the n-wells.
-xnw1 VSS N1 sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=64
-xnw2 VSS N2 sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=64
-
-* wire loads
-cw_f1 F1 VSS 8f   $ top plate to the switches
-cw_f2 F2 VSS 8f
-cw_vneg VNEG VSS 10f   $ output strap
+* The switched wells W1, W2, N1 and N2 are ports, because the kit's well diodes sit on them and
+* Magic does not extract those diodes. The parent carries them beside the instance.
 .ends nb_pump

@@ -1,8 +1,9 @@
 // Sequencer of the negative-bias generator and the antenna switch.
 // EN and POR_OK together release reset. The rail is then held at ground for 2 us with the arms off,
 // a rounded 5-step search sets the comparator trim with both inputs at ground, and the divider, pump
-// and clamp are handed to the bang-bang loop. RDY rises at the first skipped decision once the loop
-// has run four cycles, and the throws follow SEL with break-before-make.
+// and clamp are handed to the bang-bang loop. BOOST runs the second pump from then until RDY, which
+// rises at the first skipped decision once the loop has run four cycles. The throws follow SEL with
+// break-before-make.
 
 `timescale 1ns / 1ps
 
@@ -21,6 +22,7 @@ module namib_ctrl #(
     output logic       PUMP_EN,
     output logic       CLAMP,
     output logic       RDY,
+    output logic       BOOST,
     output logic [4:0] TRIM,
     output logic [3:0] ARM
 );
@@ -120,12 +122,14 @@ module namib_ctrl #(
       DIV_ON <= 1'b0;
       PUMP_EN <= 1'b0;
       CLAMP <= 1'b1;
+      BOOST <= 1'b0;
       TRIM <= 5'b10000;
     end else begin
       CAL <= (state != RUN);
       DIV_ON <= (state == RUN);
       PUMP_EN <= (state == RUN);
       CLAMP <= (state != RUN);
+      BOOST <= (state == RUN) && !RDY;
       TRIM <= code;
     end
   end

@@ -5,7 +5,7 @@ Series resistance of the well diodes
 ------------------------------------
 
 A 420 um2 pw2dn junction, reverse biased on a floating 150 pF node, moved that node by several volts
-in 10 us (benches/blk_well_diode.sp, ``signoff sim build/dev/lead.toml blk_well_diode``: a drift of
+in 10 us (benches/blk_well_diode.sp, ``signoff sim signoff/cases.toml blk_well_diode``: a drift of
 6.9 uA at tt and 9.8 uA at fast, of the opposite sign with a 1 ns step limit). The same node with the
 diode removed held -1.200 V. The cause is the kit's rs of the level-3 diode models, which ngspice 45
 divides by the instance area before the kit's ``.option scale=1.0u`` is applied. A 420 um2 junction
@@ -34,3 +34,36 @@ simulated through the junctions of an nfet_01v8 with drain, gate and source tied
 its body in the well (2 um2 a side, so the same 4 um2 of n+). BSIM4's junction model converges where
 the level-3 diode did not. The switch bench then gave 0.73 dB IL and 58.7 dB isolation at 1.9 GHz at
 tt, and the off wells sat at -0.99 V, close to the earlier hand runs with rs set to zero.
+
+The stand-in against the kit diode
+----------------------------------
+
+benches/blk_body_diode.sp puts the stand-in and a 2 x 2 um diode_pw2nd_05v5 (area 4, perimeter 8,
+rs restored) side by side and sweeps the p-well from -1.2 V to 0.7 V against the n+ side. At tt
+(``signoff sim`` of the block configuration, bench blk_body_diode) the stand-in gives:
+
+=============================== ========== ==========
+Figure                          Kit diode  Stand-in
+=============================== ========== ==========
+forward current at 0.6 V, 27 C  0.685 uA   1.11 x
+forward current at 0.6 V, 85 C  15.1 uA    1.14 x
+reverse current at 1.2 V, 27 C  1.21 pA    1.99 x
+reverse current at 1.2 V, 85 C  6.10 pA    1.28 x
+capacitance at 0 V              5.69 fF    1.08 x
+capacitance at 1.2 V reverse    3.81 fF    1.09 x
+=============================== ========== ==========
+
+The stand-in conducts about 12 % more in forward bias and has 8 % more capacitance, which includes
+the small gate over its channel. Its reverse current is twice the diode's, but at picoamperes it is
+far below the well's other leakage. The off bias of the wells and the arm's capacitance are set by
+these figures within about 10 %, so the stand-in is kept.
+
+One more try of the kit diode
+-----------------------------
+
+With diode_pw2nd_05v5 (area 4, perimeter 8, rs restored) in place of the stand-in in every arm, the h3
+bench at tt ran to its end and gave the same figures as the stand-in (-69.0 dBc, raw peak 1.83 V).
+The first 3 us of the top bench, the supply ramp with EN low, still stopped at 0.705 us with
+"timestep too small" at a shunt arm's well (xa.xspdt.xsh1.b2). The failure comes with the supply
+ramp, which the h3 bench does not have, and was not traced further. These runs were made on copies of the project outside the
+repository, and the stand-in stays.

@@ -9,22 +9,22 @@ now have one threshold at VDD/2 (in_low = in_high), and the same deck gave 3.15 
 end of calibration, as designed.
 
 No co-simulation after a reset
-------------------------------
+-----------------------------
 
 The first top bench ran its second case (supply ramp with EN tied high) after ``alterparam`` and
 ``reset``. Two things broke there. The reset reloaded the kit's diode models, so the series
 resistance restored by altermod was lost and the run crawled (doc/notes/kit_diodes.rst). With that
 restored again, d_cosim came back with no ports ("mismatched XSPICE/co-simulator input counts: 5/0"),
-so the logic stood still for the whole second case. The top bench now runs both cases in one
-transient: after the 15 us of disable the supply goes down for 1 us and ramps again with EN tied to
-it. The rail bench's mid-code run still uses a reset and must be rebuilt the same way before its rows
-can be measured.
+so the logic stood still for the whole second case. The rail bench's mid-code run had the same
+fault ("this VVP simulation has already run and can not be reused"), so its rows never had a figure.
 
-Open: top bench threshold
--------------------------
+Every bench with the logic now runs all its cases in one transient. The rail bench holds the trim at
+mid code through the MID input of its wrapper (benches/bench_ctrl.sv) after the first window, and the
+top bench powers the IP down and up again for its second case.
 
-A blanket edit of the top bench's measurement thresholds also set its adc_bridge to in_low =
-in_high = 0.8 V in place of VDD/2 (benches/rail_setup.inc has VDD/2). One threshold still holds, so
-no edge is counted twice, but at fast the logic samples CLK, EN, SEL, CMP and POR_OK at 40 % of the
-supply. It was found after the last CI run and is not mended yet, because the top bench's figures in
-signoff/pending and the README come from that run.
+One include for the benches
+---------------------------
+
+The rail, ivdd and top benches share benches/namib_bench.inc for the IP, its loads, the logic and the
+bridges, and give only their own sources. The top bench once had its own copy with the adc_bridge
+threshold at 0.8 V in place of VDD/2 (40 % of the supply at fast). The shared include has VDD/2.

@@ -106,9 +106,167 @@ The LSB follows the pair's overdrive, so it falls to 1.12 mV at the slow corner,
 only 18 mV against the 22 mV target. The trim therefore drifts with corner in the same way; a trim
 found at slow is off by (code - 16) x (LSB_fast - LSB_slow) at fast.
 
+A trim whose step is a ratio of resistors times VREF was tried and set aside. The replica's
+600 kohm units ended on a level picked from a 64-step res_high_po ladder under VREF, and 16.5 units
+from VREF to TAP lifted TAP by 16 LSB so that the level could stay above ground. The steps came out
+even (1.457 mV, DNL under 0.001 LSB at tt) and would hold over corner. The trouble is time. INN now
+moves through the replica's 400 kohm into its 3 pF, so an 8-LSB code step had reached only 3.5 % of
+its final value 50 ns later and 7.8 % after 125 ns (tt, schematic), while the search gives each bit
+one clock to settle and then takes its three decisions. Any trim applied at INN or at TAP meets the
+same 1.2 us time constant, so a ratiometric trim has to act inside the comparator.
+
 At the fast corner the charge injection from the reset switches takes the drain and latch nodes
 about 60 mV below ground for a few tens of picoseconds at each STROBE edge, so a 1.8 V device sees up
 to 2.04 V. This is over the 1.98 V rule and is open.
+
+The blk_comp bench now bounds every terminal pair by the spread between the highest and the lowest
+node that any 1.8 V device touches, and passes that waveform to the top bench's 1 ns rule
+(tools/stress.tcl). At fast this gives 1.983 V held for 1 ns and a raw peak of 2.180 V, so the row
+is 3 mV over and still open. The bound is pessimistic because the two extremes need not sit on the
+same device, and a per-device figure has not been taken yet.
+
+Trim pair on a resistor ladder
+------------------------------
+
+The second ratiometric trim put a small copy of the input pair (8/0.5 um a side, one sixth of a
+48/0.5 um pair) on the same common source and drains. Its gates took two mirror-image taps of a
+res_high_po ladder under VREF through 6-level NMOS selector trees driven by TRIM4..0 and CAL, so
+that the trim step was a resistor ratio times VREF divided by six. Both divider inputs were lifted
+to VREF/4 by 1.2 Mohm from VREF into TAP and into INN, which leaves the rail at -2 x VREF, and the
+ladder was centered there. The netlists and configurations are in build/dev/comp/att2*, and the
+figures below are schematic runs of a short bench that finds the trip point at codes 0, 16 and 31
+and at code 16 with CAL high.
+
+=================================== ========= ========= ========= =========
+Variant                             LSB tt    LSB slow  LSB fast  CAL (LSB)
+=================================== ========= ========= ========= =========
+no gate capacitors, 0.46 uA ladder  0.527     not run   not run   0.43
+200 fF on each trim gate, 0.76 uA   1.340     1.401     1.353     0.45 to 0.50
+400 fF on each trim gate, 0.8 uA    not run   1.563     1.473     0.45 to 0.50
+=================================== ========= ========= ========= =========
+
+Without capacitors the trim gates follow the common node when the strobe fires, and the trim pair
+keeps only a third of its gain. With them the step is close to the aim, but we hit three problems
+that were not solved in the time given:
+
+* The LSB still moves by 3.5 % (200 fF) to 6 % (400 fF) between slow and fast.
+* The upper half of the code range is steeper than the lower half (1.82 against 1.32 mV a code at
+  slow with 400 fF), which a symmetric pair should not show.
+* The gate capacitors behind the ladder's 150 to 200 kohm give a time constant near 80 ns, so the
+  search would need about four clock cycles a bit to settle instead of one.
+
+The ladder and the lifts also double the VREF current (about 2 uA). The trim therefore stays with
+the segments for now.
+
+Larger pair with the segment trim
+---------------------------------
+
+A 48/0.5 um pair with every segment unit doubled (build/dev/comp/fallback/nb_comp.sp) did not keep
+the LSB. The blk_comp bench gave 0.956 mV at slow (range -15.3 to +14.3 mV), 1.054 mV at the ff
+process with 1.62 V and -40 C, and 1.374 mV at fast (range -22.1 to +20.5 mV), with 13.0 uA of
+supply current at fast. Widening the units to 0.84 um instead gave 1.003 mV at fast. The slow range
+is short of 4 sigma, so this version was not kept either.
+
+Trim drift bench
+----------------
+
+The testbench blk_comp_drift trims one sample and reads it back hot. The sample's offset is a
+source of -12.8 mV (3 x 4.27 mV) between TAP and INP, so it is seen through the divider's own
+impedance, with the divider in its calibration state (leg off, VNEG clamped to ground through
+100 ohm). The search runs as one transient at the corner's process with 1.62 V and -40 C. The code
+goes to the comparator through sky130_fd_sc_hd__buf_2 cells on a rising clock edge, one cycle is
+left to settle, and the next three decisions are counted, each read at the edge after it. The trip
+point at TAP is then found by bisection with the code and CAL low, at 1.62 V and -40 C and again at
+1.98 V and 85 C. Each try runs eight decisions and reads the last, so the inputs carry the kick of a
+running loop.
+
+The residual at the trim conditions should be within half an LSB, but on the 48/0.5 um segment
+version at the fast process it came out at -3.1 mV, and the search picked code 7 where the ideal
+source bench puts the sample at code 4. The difference came from TAP and INN moving apart under the
+comparator's kick (see nb_div), and widening the divider's off switch moved the code to 3. A
+residual near -3.3 mV remains and is not yet understood.
+
+============================================== ====== ========== ==========
+Comparator, divider off switch (fast process)  code   cold (mV)  hot (mV)
+============================================== ====== ========== ==========
+48/0.5 um pair, 1 um off switch                7      -3.12      -5.02
+48/0.5 um pair, 20 um off switch               3      -3.25      -3.76
+24/0.5 um pair (this netlist), 20 um           6      -3.19      -5.61
+============================================== ====== ========== ==========
+
+The limit on the hot residual is 1 mV at TAP, so the row fails at fast.
+
+Layout
+------
+
+The drawn cell comes from layout/nb_comp.tcl, which places the kit's generator cells and wires
+them with plain boxes. It is 62.9 by 104.4 um (6563 um^2). One PMOS row holds the input pair, the
+latch PMOS, the NOR and SR latch PMOS, the tail and the trim inverters, and one NMOS row below it
+holds the rest. Every device keeps its own guard ring, and neighbours share the ring edge. The
+thick-oxide devices have their own n-well, since an HV well may not hold a thin device.
+
+The input pair is split into four nf=3 halves placed as INP, INN, INN, INP, and each latch device
+into two 0.42 um halves in the same order. Both groups have a dummy at each end with every
+terminal on its supply, and LVS drops those.
+
+Wiring runs in four channels of metal2 tracks, one track a net. Metal1 drops come down from the
+sources and drains and rises go up from the gates, and metal3 links join a net's tracks in the
+different channels. The PMOS drains and the NMOS gates are in separate channels so that a drop
+and a rise can never meet. In every channel the tracks of a differential pair run the same
+length next to static nets (supplies and trim lines), and the latch links stand 6.4 um clear of
+any other link.
+
+The trim array sits under the input pair. Each side is one generator column of 41 segment units
+sharing one gate poly, and beside it the switch units in groups at the same 1.06 um pitch, so each
+segment meets its own switch in its row. Empty rows between the groups and at both ends hold
+dummy segments with source tied to drain. Their gates are on the shared poly, so LVS keeps them
+and the schematic carries them as xseg_dummy_p and xseg_dummy_n (8 units a side).
+
+================================ ==========================================
+Check                            Result
+================================ ==========================================
+Magic DRC, full rules            0
+signoff drc, lvs, pex            pass (signoff/nb_comp.toml)
+signoff spec, comp_lsb <= 2 mV   fails, see below
+================================ ==========================================
+
+The testbench blk_comp_lsb finds the trip point at codes 0, 16 and 31 by bisection, with the same
+strobe and sources as blk_comp, and gives the LSB from codes 0 and 31. A search that ends on the
+edge of its 80 mV window means that the comparator never decided, and then no figure is printed.
+
+================================ ====== ====== ====== ====== ====== ======
+Figure (blk_comp_lsb)            tt            slow          fast
+-------------------------------- ------------- ------------- -------------
+                                 sch.   ext.   sch.   ext.   sch.   ext.
+================================ ====== ====== ====== ====== ====== ======
+trip point at code 0 (mV)        -24.72 -30.80 -18.26 none   -31.38 -41.29
+trip point at code 16 (mV)       -0.16  5.00   -0.07  none   -0.24  7.46
+trip point at code 31 (mV)       22.66  37.72  16.94  none   28.50  51.37
+LSB (mV)                         1.528  2.210  1.135  none   1.932  2.989
+================================ ====== ====== ====== ====== ====== ======
+
+The schematic figures come from ``signoff sim signoff/nb_comp.toml blk_comp_lsb --schematic`` and
+the extracted ones from ``signoff run signoff/nb_comp.toml``.
+
+The extracted cell is too slow at the slow corner. The wiring adds about 31 fF to each drain node
+and 25 fF to each latch node, and the comparator then does not decide within the 6 ns strobe.
+With INP 5 mV above the trip point at code 16 (slow, extracted netlist with its capacitors
+scaled), latch_n crosses 0.8 V this long after STROBE rises:
+
+==================================== ==============
+Wiring capacitance kept              delay (ns)
+==================================== ==============
+none                                 3.2
+30 %                                 4.9
+50 %                                 5.95
+all                                  no decision
+==================================== ==============
+
+The same capacitance makes the trim steeper (2.2 mV at tt and 3.0 mV at fast) and leaves a
+systematic offset of 5 to 7.5 mV at code 16. A tighter drawing alone will hardly bring the slow
+corner back, because even half of the present wiring leaves almost no margin. The design
+needs a faster evaluation at slow (a wider strobe, or more current in the pair and the latch)
+or budgeted wire loads on the schematic before it is drawn again.
 
 Design failures met
 -------------------
@@ -133,3 +291,24 @@ at slow, 1 mV overdrive).
 
 Names clashed. Internal nodes named trim0..trim4 were the TRIM0..TRIM4 ports, since SPICE does not
 tell case apart, and the segments were tied to the trim inputs. They are now seg0_p and so on.
+
+Top node of the divider left floating. During the search the divider's top node was held by a
+1 um switch, so the 2 pF between it and TAP did not act on the comparator's kick and TAP moved more
+than INN at each decision. The search then settled 3 to 4 codes off. The off switch is now as wide
+as the on switch (blk_comp_drift, fast).
+
+Tracks in first-use order. The first extraction gave the channels' tracks in the order in which
+the script met the nets, so latch_p and latch_n had different neighbours and lengths (3 fF apart)
+and the trip point at code 16 was beyond the 20 mV search window. Pairing the tracks between
+static nets at one length brought it to 2.8 mV at tt.
+
+Reset link beside a latch link. The metal3 link of reset ran next to that of latch_n, and the
+0.7 fF of difference against latch_p moved the trip point by 6 mV (tt, extracted). The latch
+links now keep 6.4 um from every other link.
+
+Drops and rises in one channel. With the PMOS drains and the NMOS gates in one channel, a drop
+from above and a rise from below met on metal1 once the track order changed, and LVS found reset,
+common and the latch nodes shorted. They are now in two channels.
+
+Dummy segments seen by LVS. The gap rows' segments have source on drain but their gate on INP or
+INN, so LVS keeps them. They were added to the schematic.

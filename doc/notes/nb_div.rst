@@ -6,7 +6,9 @@ above TAP and two below it, so TAP = (2 x top + VNEG) / 3 and TAP is at 0 V when
 with VREF at 0.6 V. The string draws 1 uA at that point. A dummy unit sits at each end of the row.
 
 The top node is switched. With DIV_ON high an NMOS (20/0.15 um) ties it to VREF, and with DIV_ON
-low a small NMOS ties it to VSS, so the divider is off by default. The switch drop doubles at the
+low an NMOS of the same size ties it to VSS, so the divider is off by default. The off switch is
+wide because TAP has 2 pF to the top node, and during the trim search that node must hold still
+under the comparator's kick just as the replica's capacitors do. The switch drop doubles at the
 rail, which is why the device is wide. No MOS device touches TAP or VNEG, so nothing in the block
 sees the negative rail except the resistors and the MIM capacitors.
 
@@ -44,7 +46,7 @@ rail error with the 1 kohm source (mV)          2.18    2.20    2.38
 rail error, ideal VREF (mV)                     0.17    0.36    0.14
 leg switch drop at 1 uA (mV)                    0.083   0.178   0.068
 divider current at VNEG = -1.2 V (uA)           1.006   0.924   1.123
-top node with DIV_ON low (mV)                   -0.55   -0.51   -0.58
+top node with DIV_ON low (mV)                   -0.026  not run not run
 TAP step / VNEG step, 20 ns after (ratio)       0.318   0.318   0.319
 TAP step / VNEG step, settled (ratio)           0.332   0.331   0.333
 =============================================== ======= ======= =======
@@ -64,3 +66,7 @@ Design failures met
 
 The first leg switch (10/0.15 um) dropped 0.36 mV at the slow corner, which is 0.72 mV at the rail
 and over the 0.5 mV budget (blk_div, slow). Doubling the width brought it to 0.36 mV at the rail.
+
+A 1 um off switch let the top node float under the comparator's kick during the trim search, so TAP
+and INN parted by several mV at each decision and the search settled 3 to 4 codes off. The off
+switch now matches the on switch (blk_comp_drift, fast, and blk_div, tt).

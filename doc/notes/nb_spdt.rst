@@ -10,8 +10,9 @@ port to VSS.
 For SEL low, ser1 and sh2 are on and ser2 and sh1 are off.
 Each arm is a stack of four nfet_01v8, so that an off arm spreads the RF swing over four devices.
 
-Every device sits in its own p-well over a deep n-well tied to VDD.
-The well has no resistor and no supply of its own.
+Every device sits in its own p-well over a deep n-well, one deep n-well an arm, fed from VDD
+through 50 kohm.
+The p-well has no resistor and no supply of its own.
 A diode_pw2nd_05v5 from the well to the gate pulls the well down to about the off gate level, and a
 small nfet_01v8 from the well to the source, gated by the same gate, ties the well to the channel
 when the device is on.
@@ -26,11 +27,15 @@ drain-source resistor, which sets the DC level of the stack nodes.
      - Device
      - Reason
    * - series
-     - 4 x w=600 um, l=0.15 um (120 fingers)
-     - Ron under 8 ohm at ss and 85 C
+     - 4 x w=750 um, l=0.15 um (150 fingers)
+     - Ron near 6 ohm at ss and 85 C, best loss at 1.9 GHz with the straps
    * - shunt
      - 4 x w=200 um, l=0.15 um (40 fingers)
      - isolation needs only tens of ohm, and the off shunt arm loads the on throw
+
+The straps are estimated as met4 resistors (sky130_fd_pr__res_generic_m4) on the schematic.
+The antenna strap and each port strap are 10 squares (about 0.5 ohm, 0.64 ohm at ss and 85 C), and
+the strap between two devices of a series arm is 2 squares (about 0.1 ohm).
 
 .. list-table:: Ports of nb_arm_ser and nb_arm_sh
    :header-rows: 1
@@ -65,30 +70,9 @@ drain-source resistor, which sets the DC level of the stack nodes.
 Results
 -------
 
-The on resistance of four stacked devices comes from an operating point with 1 mA forced through
-each arm, gate at 1.59 V (VON at 1.62 V), process ss, in a plain ngspice run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Temperature
-     - Series Ron
-     - Shunt Ron
-   * - -40 C
-     - 5.1 ohm
-     - 15.4 ohm
-   * - 27 C
-     - 6.3 ohm
-     - 18.9 ohm
-   * - 85 C
-     - 7.3 ohm
-     - 22.0 ohm
-
-The testbench blk_switch (four nb_ls, nb_von, nb_spdt, 50 ohm ports, both throw states side by
-side) gives these figures, each the worst of the two throw states.
-The kit diode models need a local fix to run (see below), so these are plain ngspice copies of the
-sign-off runs with rs = 0 in the pw2dn, ps2dn and diode_pw2nd_05v5 models.
-The H3 and stress figures come from blk_h3 in the same way.
+The figures below come from ``signoff sim build/dev/supply/dev.toml switch`` and ``h3``
+(schematic, kit diode rs restored by benches/diodes_switch.inc and diodes_h3.inc). The slow column
+at 85 C is the same run with ``--at temp=85``. Each figure is the worst of the two throw states.
 
 .. list-table::
    :header-rows: 1
@@ -99,64 +83,66 @@ The H3 and stress figures come from blk_h3 in the same way.
      - slow, 85 C
      - fast
    * - IL at 1.9 GHz
-     - 0.73 dB
-     - 0.79 dB
-     - 0.99 dB
-     - 0.70 dB
+     - 0.60 dB
+     - 0.61 dB
+     - 0.80 dB
+     - 0.65 dB
    * - IL at 0.9 GHz
-     - 0.53 dB
-     - 0.54 dB
-     - 0.72 dB
-     - 0.56 dB
+     - 0.51 dB
+     - 0.50 dB
+     - 0.68 dB
+     - 0.58 dB
    * - Isolation at 1.9 GHz
-     - 58.7 dB
-     - 59.1 dB
-     - 57.5 dB
-     - 57.0 dB
+     - 44.6 dB
+     - 43.8 dB
+     - 41.8 dB
+     - 43.9 dB
    * - Isolation at 0.9 GHz
-     - 64.9 dB
-     - 65.3 dB
-     - 63.7 dB
-     - 63.3 dB
+     - 51.0 dB
+     - 50.2 dB
+     - 48.2 dB
+     - 50.3 dB
    * - Off well (series, shunt)
-     - -0.99 V, -0.99 V
-     - -0.79 V, -0.79 V
-     - -1.06 V, -1.09 V
-     - -1.06 V, -1.09 V
+     - -0.99 V, -1.00 V
+     - -0.77 V, -0.77 V
+     - -1.05 V, -1.10 V
+     - -1.05 V, -1.10 V
    * - H3 at +10 dBm, 0.9 GHz
-     - -68.9 dBc
+     - -81.2 dBc
+     - -79.3 dBc
      -
-     -
-     - -69.7 dBc
+     - -81.4 dBc
    * - Largest voltage on a 1.8 V device
-     - 1.83 V
+     - 1.81 V
+     - 1.66 V
      -
-     -
-     - 2.00 V
+     - 1.91 V
+
+The gate capacitance of one series arm, from an AC run at 10 kHz with A and B grounded (tt), went
+from 3.70 pF to 4.61 pF with the gate on and from 0.99 pF to 1.23 pF with the gate at -1.2 V. Each
+series arm that turns off therefore pulls about a quarter more charge into VNEG than before,
+roughly 9 pC against 7 pC over the 3 V swing.
 
 Problems met
 ------------
 
-**Kit diode models.** With the kit models as they are, the full switch hardly ever finds its
-operating point.
-At tt source stepping found one with the off shunt well at -2.2 V and 72 uA drawn from VNEG, and at
-slow and fast the run fails ("Transient op failed, timestep too small"), also with rshunt=1e9.
-Transients with the arm (blk_h3, and blk_ls with a real arm) fail the same way.
-The cause is the one the nb_clamp and nb_pump notes found.
-The series resistance rs of pw2dn, ps2dn and diode_pw2nd_05v5 is divided by the instance area,
-which gives a conductance near 1e11 S and a badly conditioned matrix.
-Setting rs = 0 in pw2dn and ps2dn alone was not enough here, because every arm device also has a
-diode_pw2nd_05v5 on its well.
-With rs = 0 in all three, every run above converges at once and the wells sit where we expect.
-The sign-off runs will fail until the lead settles a project-wide fix.
+**Loss with strap resistance.** With the straps added to the first design (600 um series devices,
+deep n-well tied to VDD) the loss at slow and 85 C rose from 0.99 dB to 1.13 dB at 1.9 GHz, and
+wider series devices made it worse (1.22 dB at 900 um). The p-well to deep n-well junctions were
+the cause. Each sat from a body to an RF ground through the kit diode's series resistance, so a
+larger device added more lossy capacitance than it saved in Ron. Feeding each arm's deep n-well
+through 50 kohm instead lets those junctions float with the bodies at RF. The loss fell to 0.89 dB
+at 600 um, and wider devices then paid off (0.80 dB at 750 um, 0.75 dB at 900 um). We kept 750 um
+to limit the gate charge. Isolation fell from about 58 dB to 42 dB, still far above 20 dB. A 4 um
+body switch at l=0.15 cost 0.07 dB more, and l=4 saved nothing, so the body switch is unchanged.
 
-**Stress at the fast corner.** blk_h3 gives 2.00 V at fast against a 1.98 V limit.
-The on devices are the tight case, because their gate rides VON (1.944 V) above the channel and
-the well follows the channel only through the small body switch and the junction capacitance.
-A stronger body switch or a lower VON at the fast corner should fix it.
-We have not yet found which terminal pair sets the figure.
+**Stress at the fast corner.** The on gate sat at 1.944 V, and the raw peak in the h3 bench was
+2.005 V at fast. VON now has a knee at high supply (see nb_von), the on gate sits at 1.878 V, and
+the peak is 1.91 V. The h3 bench starts from VON's settled level at each corner supply, because
+its reservoir moves by only millivolts in the few nanoseconds of the run. The deep n-well nodes
+also need an initial condition at VDD in that bench, or the transient stops on the shifter's
+input node.
 
-**Loss at slow and 85 C.** 0.99 dB is just inside the 1.0 dB limit, and misses the 0.85 dB aim.
-The isolation margin (57 dB against 20 dB) leaves room to shrink the shunt arms, which load the on
-throw, and a 5 um body switch cut the loss by about 0.07 dB in an earlier run.
-Neither change has been checked with the fixed diode models.
+**Kit diode models.** The series resistance of pw2dn, ps2dn and diode_pw2nd_05v5 is divided by the
+instance area in ngspice, which left the whole switch without an operating point. The benches now
+include the generated rs restore (``make diodes``), and every run above converges.

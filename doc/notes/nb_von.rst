@@ -4,15 +4,16 @@ nb_von
 Design
 ------
 
-The on-level is a resistor divider from VDD with a ratio of 0.982, held up by a MIM reservoir.
-The arm drivers take no DC current from VON, so the divider sets the level directly.
-The ratio leaves VON within 2 % of VDD at 1.62 V and puts it below 1.95 V at 1.98 V.
-Both legs are res_high_po of the same width, so the ratio holds over process and temperature.
-The divider is about 3.8 Mohm in all and draws 0.48 uA at 1.8 V.
-There is no feedback amplifier, so there is no loop to check for stability.
+VON is fed from VDD through 68 kohm and held up by a 14 pF MIM reservoir (four 30 x 30 um units of
+m3_2 over m3_1). The arm drivers take no DC current from VON, so at low supply VON sits at VDD.
+A knee of three diode-connected nfet_01v8 (10 um / 0.5 um each) starts to conduct near 1.6 V at
+85 C and near 1.9 V cold. Above the knee the 68 kohm drops the difference, so VON stays close to
+VDD at 1.62 V for insertion loss and is held about 0.1 V below VDD at 1.98 V for stress.
 
-The reservoir (about 14 pF, four 30 x 30 um units of m3_2 over m3_1) supplies the gate charge at a
-throw change, and the divider recharges it with a time constant of roughly 1 us.
+Two low-Vt PMOS diodes handle the supply edges. One from VDD to VON lets VON follow a fast supply
+ramp, which the 68 kohm alone would trail by a volt after 2 us. The other from VON to VDD empties
+the reservoir into VDD when the supply falls. There is no feedback amplifier, so there is no loop to
+check for stability.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -33,7 +34,9 @@ throw change, and the divider recharges it with a time constant of roughly 1 us.
 Results
 -------
 
-These come from the testbench blk_von (DC sweep of VDD).
+These come from ``signoff sim build/dev/supply/dev.toml blk_von`` (DC sweep of VDD, schematic).
+The slow row at 85 C is a plain ngspice copy of the slow run at 85 C, because the insertion loss row
+is held there too.
 
 .. list-table::
    :header-rows: 1
@@ -45,29 +48,76 @@ These come from the testbench blk_von (DC sweep of VDD).
      - Loss at 1.62 V
      - IDD at 1.8 V
    * - tt
-     - 1.590 V
-     - 1.767 V
-     - 1.944 V
-     - 1.83 %
-     - 0.48 uA
+     - 1.613 V
+     - 1.777 V
+     - 1.919 V
+     - 0.42 %
+     - 0.33 uA
    * - slow
-     - 1.590 V
-     - 1.767 V
-     - 1.944 V
-     - 1.83 %
-     - 0.44 uA
+     - 1.620 V
+     - 1.798 V
+     - 1.969 V
+     - 0.02 %
+     - 0.03 uA
+   * - slow, 85 C
+     - 1.601 V
+     - 1.751 V
+     - 1.878 V
+     - 1.20 %
+     - 0.62 uA
    * - fast
-     - 1.590 V
-     - 1.767 V
-     - 1.944 V
-     - 1.83 %
-     - 0.54 uA
+     - 1.598 V
+     - 1.748 V
+     - 1.878 V
+     - 1.34 %
+     - 1.24 uA
 
-Known weaknesses
-----------------
+The fast corner is the one that counts for stress. The block draws 2.6 uA there at 1.98 V.
 
-A throw change pulls VON down by 0.44 V to 0.70 V (blk_ls at slow and fast), because the
-reservoir is only a few times the gate capacitance of one arm.
-The arm gates then take 730 ns to 940 ns to reach 90 % of their swing.
-The steady level is not affected, but a faster throw change needs a larger reservoir or a
-low-impedance pass device from VDD.
+Stale VON after a supply drop
+-----------------------------
+
+The first design was a plain 0.982 divider of about 3.8 Mohm. When VDD fell, the reservoir could
+only discharge into VDD through the 68 kohm top resistor, while the shifter latch nodes fell with
+the supply. An arm commanded off then had its shifter's output PMOS pulled on by the stale VON, and
+its gate rose to 0.37 V at fast. This was the likely cause of the 1376 ns of arm overlap in the top
+bench. The PMOS diode from VON to VDD fixes it. benches/blk_von_drop.sp drops VDD to 0 in 1 us,
+holds it for 1 us and ramps back, with one shifter holding a series arm's gate network off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VON after 1 us at ground
+     - Largest off gate
+   * - tt
+     - 0.101 V
+     - 0.09 mV
+   * - slow
+     - 0.206 V
+     - 0.08 mV
+   * - fast
+     - 0.019 V
+     - 0.11 mV
+
+A plain ngspice copy of the same sequence with the old divider gave 0.28 V of VON and 0.30 V on
+the shifter output at fast.
+
+On-level too high at 1.98 V
+---------------------------
+
+With a linear divider the on gate sat at 1.944 V at fast, and the RF swing took the raw peak in the
+h3 bench to 2.005 V. A linear ratio cannot meet both ends, since 2 % of loss at 1.62 V allows no
+more than about 0.04 V of drop at 1.98 V. The diode knee gives about 0.1 V of drop at fast and
+1.98 V, and under 0.02 V at slow and 1.62 V. The h3 bench now gives 1.91 V at fast.
+
+VON lagging the supply ramp
+---------------------------
+
+On a 2 us supply ramp the clamp's shifter could not turn the clamp on until VON was up, and VON
+trailed VDD by a volt through the 68 kohm. The low-Vt diode from VDD keeps it within about 0.4 V.
+It leaks into the knee at ff and 85 C, which moved VON at 1.98 V up by 17 mV, so the knee devices
+were widened from 8 um to 10 um to take it back.
+
+A throw change still pulls VON down by 0.43 V to 0.57 V (blk_ls over the five corners), and the arm
+gates take 260 ns to 810 ns to reach 90 % of their swing.

@@ -1,9 +1,10 @@
-// Testbench wrapper for the rail bench. With MID high it holds the trim at mid code and the loop
-// closed, for the pre-trim error run; with MID low it is namib_ctrl unchanged.
+// Testbench wrapper around namib_ctrl for the rail and top benches. With MID high it holds the trim at
+// mid code, the loop closed and the second pump still, for the pre-trim error; with MID low it is
+// namib_ctrl unchanged.
 
 `timescale 1ns / 1ps
 
-module rail_ctrl (
+module bench_ctrl (
     input  logic       CLK,
     input  logic       EN,
     input  logic       SEL,
@@ -15,11 +16,12 @@ module rail_ctrl (
     output logic       PUMP_EN,
     output logic       CLAMP,
     output logic       RDY,
+    output logic       BOOST,
     output logic [4:0] TRIM,
     output logic [3:0] ARM
 );
 
-  logic cal, div_on, pump_en, clamp, rdy;
+  logic cal, div_on, pump_en, clamp, rdy, boost;
   logic [4:0] trim;
   logic [3:0] arm;
 
@@ -34,6 +36,7 @@ module rail_ctrl (
       .PUMP_EN(pump_en),
       .CLAMP(clamp),
       .RDY(rdy),
+      .BOOST(boost),
       .TRIM(trim),
       .ARM(arm)
   );
@@ -43,6 +46,7 @@ module rail_ctrl (
   assign PUMP_EN = MID ? 1'b1 : pump_en;
   assign CLAMP = MID ? 1'b0 : clamp;
   assign RDY = MID ? 1'b0 : rdy;
+  assign BOOST = MID ? 1'b0 : boost;
   assign TRIM = MID ? 5'b10000 : trim;
   assign ARM = MID ? 4'b1001 : arm;
 
