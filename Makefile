@@ -60,18 +60,30 @@ lock:
 sim: all
 	$(SIGNOFF) sim signoff/namib.toml top --corner tt
 
-# Own tests first, then every sign-off configuration, then the open items. The last line counts
-# every test and every configuration run.
+# Own tests first, then every sign-off configuration, then the open items. Configurations with
+# planted faults run first and alone, because a fault copies the build folder. The others then run
+# side by side, because namib alone leaves cores idle at its end. The last line counts every test
+# and every configuration run.
+FAULTED := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
+UNFAULTED := $(filter-out $(FAULTED),$(CONFIGS))
+
 test: all
-	@rm -f build/test.tally; mkdir -p build
+	@rm -f build/test.tally build/*.status; mkdir -p build
 	@for test in tests/test_*.tcl; do \
 	    tclsh $$test | tee build/test.log; tail -n 1 build/test.log >> build/test.tally; \
 	done
+	@for config in $(FAULTED); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/$$name.run.log 2>&1; echo $$? > build/$$name.status; \
+	done
+	@for config in $(UNFAULTED); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/$$name.run.log 2>&1; echo $$? > build/$$name.status ) & \
+	done; wait
 	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).run.log 2>&1; status=$$?; \
-	    tail -n 40 build/$$(basename $$config .toml).run.log; \
-	    if [ $$status -eq 0 ]; then echo "1 passed, 0 failed" >> build/test.tally; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; tail -n 40 build/$$name.run.log; \
+	    if [ "$$(cat build/$$name.status 2>/dev/null)" = 0 ]; then echo "1 passed, 0 failed" >> build/test.tally; \
 	    else echo "0 passed, 1 failed" >> build/test.tally; fi; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
