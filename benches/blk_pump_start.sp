@@ -38,7 +38,7 @@ rdivs valone vref 1.8Meg
 .control
 set num_threads=1
 save v(vboost) v(valone) i(vdd)
-tran 0.1n 12u
+tran 5n 12u
 meas tran t_boost when v(vboost)=-1.14 cross=1
 meas tran t_alone when v(valone)=-1.14 cross=1
 meas tran v_boost_end find v(vboost) at=11.9u

@@ -6,12 +6,12 @@ Namib-Bias top: supply ramps, enable, calibration, throws, enable pulse, disable
 *        window 3
 * Every case shares one transient, because d_cosim does not come back after a reset.
 
-vsup vdd_src 0 pwl(0 0 2u {vdd} 37u {vdd} 38u 0 39u 0 41u {vdd})
+vsup vdd_src 0 pwl(0 0 2u {vdd} 38.5u {vdd} 39.5u 0 40.5u 0 42.5u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-ven en_src 0 pwl(0 0 3.5u 0 3.501u {vdd} 19.5u {vdd} 19.501u 0 19.6u 0 19.601u {vdd} 34u {vdd}
-+ 34.001u 0 39u 0 41u {vdd})
-vsel sel_src 0 pwl(0 0 1u 0 1.001u {vdd} 2.5u {vdd} 2.501u 0 16u 0 16.001u {vdd} 30u {vdd}
-+ 30.001u 0 30.5u 0 30.501u {vdd} 43u {vdd} 43.001u 0 44u 0 44.001u {vdd})
+ven en_src 0 pwl(0 0 3.5u 0 3.501u {vdd} 21u {vdd} 21.001u 0 21.1u 0 21.101u {vdd} 35.5u {vdd}
++ 35.501u 0 40.5u 0 42.5u {vdd})
+vsel sel_src 0 pwl(0 0 1u 0 1.001u {vdd} 2.5u {vdd} 2.501u 0 16u 0 16.001u {vdd} 31.5u {vdd}
++ 31.501u 0 32u 0 32.001u {vdd} 46u {vdd} 46.001u 0 47u 0 47.001u {vdd})
 vmid mid_src 0 0
 
 * ground as a vector, for the stress of the shunt arms
@@ -39,7 +39,7 @@ save v(vdd) v(vneg) v(en) v(rdy) v(cal_d) v(xa.b1) v(xa.b2) v(xa.b3) v(xa.b4) v(
 + v(xa.xspdt.xsh2.b1) v(xa.xspdt.xsh2.b2) v(xa.xspdt.xsh2.b3) v(xa.xspdt.xsh2.b4)
 + v(xa.xspdt.xsh2.n1) v(xa.xspdt.xsh2.n2) v(xa.xspdt.xsh2.n3)
 
-tran 5n 54.5u
+tran 5n 56u
 
 * stress: one column a switch device, the largest of its six terminal pairs
 set tops = ( ant rf1 ant rf2 )
@@ -79,29 +79,29 @@ let overlap_time = integ(overlap)
 let arm_overlap_ns = overlap_time[length(overlap_time) - 1] * 1e9
 
 * windows after the throw, after the EN pulse and its SEL changes, and after the second ramp
-meas tran mean1 avg v(vneg) from=18u to=19.5u
-meas tran mean2 avg v(vneg) from=32.5u to=34u
-meas tran mean3 avg v(vneg) from=53u to=54.5u
+meas tran mean1 avg v(vneg) from=19.5u to=21u
+meas tran mean2 avg v(vneg) from=34u to=35.5u
+meas tran mean3 avg v(vneg) from=54.5u to=56u
 let rail_err_mv = max2(max2(abs(mean1 + 1.2), abs(mean2 + 1.2)), abs(mean3 + 1.2)) * 1000
 
 * RDY against calibration and rail, for each of the three start-ups
 meas tran done1 when v(cal_d)=0.8 fall=1
 meas tran inside1 when v(vneg)=-1.14 fall=1 from=3.5u
 meas tran ready1 when v(rdy)=0.8 rise=1
-meas tran done2 when v(cal_d)=0.8 fall=1 from=19.6u
-meas tran inside2 when v(vneg)=-1.14 fall=1 from=19.6u
-meas tran ready2 when v(rdy)=0.8 rise=1 from=19.6u
-meas tran done3 when v(cal_d)=0.8 fall=1 from=39u
-meas tran inside3 when v(vneg)=-1.14 fall=1 from=39u
-meas tran ready3 when v(rdy)=0.8 rise=1 from=39u
+meas tran done2 when v(cal_d)=0.8 fall=1 from=21.1u
+meas tran inside2 when v(vneg)=-1.14 fall=1 from=21.1u
+meas tran ready2 when v(rdy)=0.8 rise=1 from=21.1u
+meas tran done3 when v(cal_d)=0.8 fall=1 from=40.5u
+meas tran inside3 when v(vneg)=-1.14 fall=1 from=40.5u
+meas tran ready3 when v(rdy)=0.8 rise=1 from=40.5u
 let after1 = ready1 - max2(done1, inside1)
 let after2 = ready2 - max2(done2, inside2)
 let after3 = ready3 - max2(done3, inside3)
 let good_after_cal_ns = min2(min2(after1, after2), after3) * 1e9
 
 * held off: the first ramp with EN low, and from 2 us after EN falls until POR_OK rises again
-meas tran por_rise when v(xa.por_ok)=0.8 rise=1 from=39u
-let held = abs(v(vneg)) * ((time lt 3.5u) + (time gt 36u) * (time lt por_rise))
+meas tran por_rise when v(xa.por_ok)=0.8 rise=1 from=40.5u
+let held = abs(v(vneg)) * ((time lt 3.5u) + (time gt 37.5u) * (time lt por_rise))
 let rail_off_mv = vecmax(held) * 1000
 
 * plate edges with EN low: the first ramp, and from 10 ns after each EN fall until EN rises again
@@ -117,8 +117,8 @@ foreach plate b1 b2 b3 b4
 end
 let edge_time = time[1,n-1]
 let off1 = edge_time lt 3.5u
-let off2 = (edge_time gt 19.51u) * (edge_time lt 19.6u)
-let off3 = (edge_time gt 34.01u) * (edge_time lt 39u)
+let off2 = (edge_time gt 21.01u) * (edge_time lt 21.1u)
+let off3 = (edge_time gt 35.51u) * (edge_time lt 40.5u)
 let counted = edges * (off1 + off2 + off3)
 let pump_edges_off = mean(counted) * length(counted)
 
