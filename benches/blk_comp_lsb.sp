@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 
 * strobe as wide as the drawn nb_nov makes it at the corner's supply
 * The shorter of its two widths on the extracted netlist (signoff/nb_nov.toml, blk_nov_stop):
-* 8.9 ns at slow, 6.15 ns at tt, 4.8 ns at fast.
-.param strobe_width={vdd < 1.7 ? 8.9n : (vdd > 1.9 ? 4.8n : 6.15n)}
+* 13.5 ns at slow, 9.6 ns at tt, 7.2 ns at fast.
+.param strobe_width={vdd < 1.7 ? 13.5n : (vdd > 1.9 ? 7.2n : 9.6n)}
 vstb strobe 0 pulse(0 {vdd} 5n 0.3n 0.3n {strobe_width} 25n)
 
 * inputs behind 1 ohm, as in blk_comp

@@ -37,10 +37,10 @@ end
 * switch stress in the last run (VNEG -1.2 V)
 let vgd = vecmax(abs(v(xdut.f1)-v(xdut.f2)))
 let vfn = vecmax(abs(v(xdut.f1)-v(vneg)))
-let vgb = vecmax(abs(v(xdut.n1)-v(xdut.f2)))
-let vfw = vecmax(v(xdut.w1)-v(xdut.f1))
-let vwn = vecmax(v(xdut.w1)-v(vneg))
-let vfnw = vecmax(v(xdut.f1)-v(xdut.n1))
+let vgb = vecmax(abs(v(xdut_n1)-v(xdut.f2)))
+let vfw = vecmax(v(xdut_w1)-v(xdut.f1))
+let vwn = vecmax(v(xdut_w1)-v(vneg))
+let vfnw = vecmax(v(xdut.f1)-v(xdut_n1))
 let fmax = vecmax(v(xdut.f1))
 let fmin = vecmin(v(xdut.f1))
 echo "stress_f1_f2_v = $&vgd"

@@ -213,8 +213,8 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - The rail rows never had a figure. The bench's ``reset`` before the mid-code run stopped
        d_cosim, and a one-minute time-out stopped every run.
      - blocks rail rows
-     - One transient: after the 2 us window at 13 us the wrapper (benches/bench_ctrl.sv) holds
-       the trim at mid code, and a second 2 us window starts at 16.5 us. The rail, ivdd and top
+     - One transient: after the 2 us window at 14.5 us the wrapper (benches/bench_ctrl.sv) holds
+       the trim at mid code, and a 1 us window at 17.5 us reads the rail there. The rail, ivdd and top
        benches share benches/namib_bench.inc. The time-out is 60 minutes.
      - rail.rail_mean_v, ripple_mv, t_good_us and pretrim_err_mv at every corner over six samples
        in CI. A 2 us window and a 10 us window in one run at tt agreed: -1.1970 V both, ripple
@@ -231,7 +231,8 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - A whole-circuit run costs about 20 CPU-seconds a simulated microsecond.
      - costs CI time
      - The bench length is the lever: the rail bench is 18.5 us with both cases, the ivdd bench
-       14 us.
+       14 us. A 16.5 us rail bench put its window before RDY at slow, while the boost pump still
+       ran, and was undone.
      - CI wall time in the README.
    * - D4
      - Comparator offset sigma 5.2 to 6.3 mV at tt, a trim range of only 17 to 18 mV at slow, and
@@ -297,9 +298,9 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - breaks rail_off
      - The VON ramp follower lets the clamp turn on earlier, which holds the first ramp to 9.8 mV
        at fast (development run). The supply fall in the top bench's second run still pulls VNEG
-       to -15.9 mV at fast. Open: the deep n-wells of the shifters and the clamp could sit at
-       VSS, which the drawn shifter does not allow yet.
-     - top.rail_off_mv, listed.
+       to about -15 mV. Open: the deep n-wells of the shifters and the clamp could sit at VSS,
+       which the drawn shifter does not allow yet.
+     - top.rail_off_mv, listed: 14.8, 14.2 and 14.8 mV at tt, slow and fast in development runs.
    * - D13
      - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
        with about 60 uA flowing back into the supply (development run of the landed top bench).
@@ -333,21 +334,39 @@ figures are from the schematic unless a row says extracted, and CI figures are f
        are ports with their junctions in nb_pump_wells, all with the drawn areas.
      - namib rows on the extracted core.
    * - D18
-     - The drawn nb_nov made a strobe of 9.7 to 16.2 ns, against about 6 ns on the schematic,
+     - The drawn nb_nov makes a strobe of 9.7 to 16.2 ns, against about 6 ns on the schematic,
        because wiring loads its starved receiver.
      - costs comparator timing
-     - The delay line is 400 um in place of 580 um.
-     - signoff/nb_nov.toml: 6.15 and 6.80 ns at tt, 8.91 and 11.03 ns at slow, extracted.
+     - None. A 400 um line restored 6 ns on the drawn cell but cut the schematic strobe to 4 ns,
+       and the CI run with it (and an earlier rail window) read up to 15 mV of ripple at slow.
+       The drawn comparator needs the wider strobe at slow, so the line stays at 580 um.
+     - signoff/nb_nov.toml, blk_nov_stop: last plate edge 3.5 to 6.0 ns after EN falls.
    * - D19
      - The drawn nb_comp did not decide within a 6 ns strobe at slow, and its LSB rose to 2.21 mV
        at tt and 2.99 mV at fast with the wiring on its drains. It also shows a systematic offset
        of 5 to 7.5 mV, which the trim removes.
      - costs mean rail
-     - The block row now uses the strobe width that the drawn nb_nov makes at each corner (8.9 ns
-       at slow). The LSB is open.
+     - The block row now uses the strobe width that the drawn nb_nov makes at each corner (13.5 ns
+       at slow). The LSB is open. A rail run at slow with all four drawn cells extracted gave
+       11.87 mV of ripple, against 3.8 to 5.6 mV with nb_comp and nb_nov as schematics.
      - comp_lsb in signoff/nb_comp.toml: 1.44 mV at slow, 2.21 and 2.99 mV at tt and fast, listed.
    * - D20
      - A slip in the drawn core must be caught.
      - none
      - Planted fault tests/faults/ls_open_latch.patch leaves out one via2 of the shifter's latch.
      - signoff/nb_ls.toml: caught by LVS.
+   * - D21
+     - With nb_nov and nb_comp extracted, a whole-circuit run took about twice as long as on the
+       schematics (a top run 35 CPU-minutes in place of 16), which would have put CI over an hour.
+     - costs CI time
+     - The namib rows simulate nb_ls and nb_pump extracted and nb_nov and nb_comp as schematics,
+       which their own configurations judge extracted. Configurations with planted faults run
+       first, the others side by side, and the top bench starts first.
+     - CI wall time in the README. Listed as namib_schematic_cells.
+   * - D22
+     - At slow the top bench's first window came 2 us after a throw change, which the main pump
+       alone recovers in about 1.6 us, and read 36.6 mV of rail error.
+     - bench timing
+     - The first window starts 3.5 us after its throw change (it was 2 us), and the second 2 us
+       after the last SEL change, when the boost pump is still helping at slow.
+     - top.rail_err_mv at slow in CI.

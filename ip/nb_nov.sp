@@ -8,11 +8,10 @@ xi1n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xi1p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay line
-* 400 um of 0.35 um high-res poly (about 0.35 Mohm with its own 14 fF) and the drawn wiring of
-* the starved receiver set the strobe width of about 6 ns. The schematic alone gives about 4 ns,
-* because the receiver's input and output wiring adds about a third of the delay.
-* A poly RC tracks the corners better than a starved inverter chain.
-xr1 ck rd VSS sky130_fd_pr__res_high_po w=0.35 l=400
+* 580 um of 0.35 um high-res poly (about 0.5 Mohm with its own 20 fF) sets the strobe width of
+* about 6 ns. A poly RC tracks the corners better than a starved inverter chain. The drawn cell's
+* wiring widens the strobe to about 10 ns at tt and 16 ns at slow, which the drawn comparator needs.
+xr1 ck rd VSS sky130_fd_pr__res_high_po w=0.35 l=580
 
 * receiver
 * The starving devices hold the crowbar current to a few uA while rd ramps slowly.

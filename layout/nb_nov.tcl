@@ -248,7 +248,7 @@ proc draw_nb_nov {} {
     }
     load nb_nov_xr1 -silent
     sky130::sky130_fd_pr__res_high_po_0p35_draw \
-        [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {l 50 nx 8}]
+        [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {l 72.5 nx 8}]
     set ring [property FIXED_BBOX]
     set res_height [expr {([lindex $ring 3] - [lindex $ring 1]) / 200.0}]
     set start [expr {([lindex $ring 2] - [lindex $ring 0]) / 200.0 + 1.5}]
@@ -462,7 +462,7 @@ proc draw_nb_nov {} {
         }
     }
 
-    # delay line, 8 segments of 50 um in series
+    # delay line, 8 segments of 72.5 um in series
     # Few long segments keep the head and jumper capacitance off the line.
     load $top
     set llx 0

@@ -24,7 +24,7 @@ Body diodes of the switch
 
 With the rs restored, every transient that contained the shunt arms still stopped with "timestep
 too small" near 70 ns of the supply ramp, at the internal node of a diode_pw2nd_05v5 body diode
-(build/dev/trial_sw.sp: four level shifters, the on-level and nb_spdt). Removing only the shunt
+(a trial deck with four level shifters, the on-level and nb_spdt, not kept). Removing only the shunt
 arms' pw2nd diodes let the run finish, and so did 600 um shunt devices. Extra node capacitance
 (``cshunt`` up to 1e-13) and tighter tolerances did not help in the whole circuit. Model parameter
 changes other than rs made no difference through ``altermod``.
@@ -65,5 +65,5 @@ With diode_pw2nd_05v5 (area 4, perimeter 8, rs restored) in place of the stand-i
 bench at tt ran to its end and gave the same figures as the stand-in (-69.0 dBc, raw peak 1.83 V).
 The first 3 us of the top bench, the supply ramp with EN low, still stopped at 0.705 us with
 "timestep too small" at a shunt arm's well (xa.xspdt.xsh1.b2). The failure comes with the supply
-ramp, which the h3 bench does not have, and was not traced further. These runs were made on copies of the project outside the
-repository, and the stand-in stays.
+ramp, which the h3 bench does not have, and was not traced further. These runs were made on copies
+of the project outside the repository, and the stand-in stays.

@@ -59,7 +59,7 @@ supply by a volt through nb_von's 68 kohm. The clamp therefore turned on only ne
 
 benches/blk_clamp_ramp.sp repeats the 2 us ramp on nb_clamp, its shifter, the four arm shifters,
 nb_von and nb_cres, with the clamp commanded on as the logic's reset does. Its figures are from
-``signoff sim build/dev/supply/dev.toml blk_clamp_ramp``.
+blk_clamp_ramp in signoff/cases.toml (``signoff sim``).
 
 .. list-table::
    :header-rows: 1

@@ -133,7 +133,7 @@ The second ratiometric trim put a small copy of the input pair (8/0.5 um a side,
 res_high_po ladder under VREF through 6-level NMOS selector trees driven by TRIM4..0 and CAL, so
 that the trim step was a resistor ratio times VREF divided by six. Both divider inputs were lifted
 to VREF/4 by 1.2 Mohm from VREF into TAP and into INN, which leaves the rail at -2 x VREF, and the
-ladder was centered there. The netlists and configurations are in build/dev/comp/att2*, and the
+ladder was centered there. The netlists and configurations were kept outside the repository, and the
 figures below are schematic runs of a short bench that finds the trip point at codes 0, 16 and 31
 and at code 16 with CAL high.
 
@@ -161,7 +161,7 @@ the segments for now.
 Larger pair with the segment trim
 ---------------------------------
 
-A 48/0.5 um pair with every segment unit doubled (build/dev/comp/fallback/nb_comp.sp) did not keep
+A 48/0.5 um pair with every segment unit doubled (a working copy, not kept) did not keep
 the LSB. The blk_comp bench gave 0.956 mV at slow (range -15.3 to +14.3 mV), 1.054 mV at the ff
 process with 1.62 V and -40 C, and 1.374 mV at fast (range -22.1 to +20.5 mV), with 13.0 uA of
 supply current at fast. Widening the units to 0.84 um instead gave 1.003 mV at fast. The slow range

@@ -145,7 +145,7 @@ The project-wide fix restores rs in every bench (doc/notes/kit_diodes.rst). With
 1.0 to 5.1 nA from VNEG at idle.
 
 The benches now restore the kit diodes' rs through the generated include (benches/diodes_ls.inc,
-``make diodes``). With it, ``signoff sim build/dev/supply/dev.toml blk_ls`` gives 3.4 nA (tt),
+``make diodes``). With it, blk_ls in signoff/blocks.toml (``signoff sim``) gives 3.4 nA (tt),
 5.1 nA (slow) and 1.0 nA (fast) from VNEG with OUT high, and under 0.4 nA with OUT low, in place of
 the 230 nA and 30 uA above.
 

@@ -4,7 +4,7 @@ nb_nov
 nb_nov makes the comparator strobe from both CLK edges, holds the toggle flop that decides the plate
 state, and drives the plates of the main pump (B1, B2) and of the boost pump (B3, B4).
 
-The strobe is the XOR of the clock and a delayed copy of it. The delay is a 400 um line of 0.35 um
+The strobe is the XOR of the clock and a delayed copy of it. The delay is a 580 um line of 0.35 um
 res_high_po with its own parasitic capacitance, read by a current-starved inverter. The inverted
 strobe comes out of an AOI22 and a 2 um / 1 um inverter drives the STROBE port.
 
@@ -45,7 +45,7 @@ B3, B4    out    boost pump plates, in phase with B1, B2 while BOOST is high
 Results
 -------
 
-Figures come from blk_nov in the dev_pump configuration (schematic), with 40 fF on STROBE and 1 pF
+Figures come from blk_nov (``signoff sim`` with the bench as in signoff/cases.toml, schematic, with the first 580 um line), with 40 fF on STROBE and 1 pF
 from each plate to ground. CMP is high for 1 us, low for 1 us and high again. BOOST comes through a
 sky130_fd_sc_hd__buf_1, is high from 0.55 to 0.813 us (it falls between two plate edges) and again
 from 2.2 us. EN falls at 2.638 us through 50 ohm with a 1 ns edge, while a strobe is high and Q is 1.
@@ -115,7 +115,7 @@ Tracks are packed left edge first, and a net that needs more than one channel cl
 column. VDD and VSS are ordinary nets of this scheme, with every track 0.4 um wide. The ports are
 labelled on their metal2 tracks inside the cell, not on its edge.
 
-The delay line is eight segments of 50 um of res_high_po_0p35 in series, in one guard ring on the
+The delay line is eight segments of 72.5 um of res_high_po_0p35 in series, in one guard ring on the
 left of the strips. Its far end (rd) goes to the receiver gate in one metal1 bend rather than through
 the channels, and the receiver, xd2 and the AOI input they drive sit in the first columns, because
 the starved receiver output ckdb charges on a few uA. Each 6 um plate PMOS is drawn as two 3 um
@@ -151,17 +151,16 @@ ideal rails. Slower edges on the latch clocks or a little more load on those nod
 The boost gate node gb dips to -0.13 V at tt when BOOST falls, because the sc_hd buffer drives
 BOOST with almost no wire load in the bench.
 
-**Strobe width after extraction.** With the first drawn line (eight segments of 72.5 um, 580 um in
-all) the strobe was about 4 ns wider on the extracted netlist than on the schematic at tt, and 6 ns
-wider at slow (9.65 and 10.17 ns at tt, 13.55 and 16.21 ns at slow). The drawn line accounted for
-0.7 ns of it: res_high_po_0p35 has a higher resistance per length than the generic model and
-carries no body capacitance. The rest was wiring on the starved receiver's input and output (6 fF on
-ckdb, 9 fF on rd and the segment joints). We shortened the line to 400 um (eight segments of 50 um)
-in the schematic and the layout. ``signoff run signoff/nb_nov.toml`` then gave strobe widths of 6.15
-and 6.80 ns at tt, 8.91 and 11.03 ns at slow, and 4.95 and 4.78 ns at fast on the extracted netlist,
-with the last plate edge 3.48, 5.98 and 2.48 ns after EN falls. The table above is from the first
-line. The schematic alone now gives a strobe of about 4 ns, which is why the schematic figures of
-blk_nov no longer stand for the drawn cell.
+**Strobe width after extraction.** The strobe is about 4 ns wider on the extracted netlist than on
+the schematic at tt, and 6 ns wider at slow (table above). The drawn line accounts for 0.7 ns of it:
+res_high_po_0p35 has a higher resistance per length than the generic model and carries no body
+capacitance. The rest is wiring on the starved receiver's input and output (6 fF on ckdb, 9 fF on rd
+and the segment joints). A 400 um line (eight segments of 50 um) brought the extracted strobe back to
+6.15 and 6.80 ns at tt and 8.91 and 11.03 ns at slow (``signoff run signoff/nb_nov.toml``), but the
+schematic strobe then fell to about 4 ns. With that line, and with the rail bench's window 2 us
+earlier, the rail rows at slow read 9 to 15 mV of ripple in CI, where the earlier runs had read 3.8 to
+5.6 mV. Both changes were undone together, so the cause was not separated. The drawn comparator also
+needs the wider strobe at slow (doc/notes/nb_comp.rst). The line stays at 580 um.
 
 Design notes
 ------------

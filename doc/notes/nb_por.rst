@@ -41,7 +41,7 @@ reset NMOS on the delay node then takes over once the comparator reads low. A na
 comparator's internal node was tried too and dropped, because at ff and 85 C its leakage toward
 VDD held the comparator high and released at 0.59 V.
 
-The figures below are from ``signoff sim build/dev/supply/dev.toml blk_por_brown`` (schematic).
+The figures below are from blk_por_brown in signoff/cases.toml (``signoff sim``, schematic).
 POR_OK is taken at the block's port between 0.6 and 1.5 V of the new ramp. The sc_hd buffer on
 the bench keeps its own state below about 0.7 V of supply, which is outside this block.
 

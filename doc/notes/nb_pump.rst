@@ -59,7 +59,7 @@ the main ones.
 Results
 -------
 
-The k figures come from blk_pump in the dev_pump configuration (schematic), with nb_nov driving the
+The k figures come from blk_pump (``signoff sim`` with the bench as in signoff/cases.toml, schematic), with nb_nov driving the
 plates, CMP = PUMP_EN = EN = 1, BOOST low and VNEG held by a source. The bench includes
 benches/diodes_pump.inc, which restores the rs of the well diodes (doc/notes/kit_diodes.rst).
 Averages are taken over 0.5 to 1.5 us. The charge per transfer q is I_out / 40 MHz.

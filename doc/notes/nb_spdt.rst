@@ -70,7 +70,7 @@ the strap between two devices of a series arm is 2 squares (about 0.1 ohm).
 Results
 -------
 
-The figures below come from ``signoff sim build/dev/supply/dev.toml switch`` and ``h3``
+The figures below come from ``signoff sim signoff/namib.toml switch`` and ``h3``
 (schematic, kit diode rs restored by benches/diodes_switch.inc and diodes_h3.inc). The slow column
 at 85 C is the same run with ``--at temp=85``. Each figure is the worst of the two throw states.
 

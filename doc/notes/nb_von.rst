@@ -34,7 +34,7 @@ check for stability.
 Results
 -------
 
-These come from ``signoff sim build/dev/supply/dev.toml blk_von`` (DC sweep of VDD, schematic).
+These come from blk_von in signoff/blocks.toml (``signoff sim``) (DC sweep of VDD, schematic).
 The slow row at 85 C is a plain ngspice copy of the slow run at 85 C, because the insertion loss row
 is held there too.
 
