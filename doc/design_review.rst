@@ -216,17 +216,18 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - One transient: after the 2 us window at 14.5 us the wrapper (benches/bench_ctrl.sv) holds
        the trim at mid code, and a 1 us window at 17.5 us reads the rail there. The rail, ivdd and top
        benches share benches/namib_bench.inc. The time-out is 60 minutes.
-     - rail.rail_mean_v, ripple_mv, t_good_us and pretrim_err_mv at every corner over six samples
-       in CI. A 2 us window and a 10 us window in one run at tt agreed: -1.1970 V both, ripple
-       4.70 and 5.25 mV (development run with the boost plates tied low).
+     - rail rows in CI at every corner over six samples: mean -1.2174 to -1.2054 V, ripple at most
+       8.28 mV (fast), start-up at most 10.66 us (slow), pre-trim error up to 46 mV. A 2 us window
+       and a 10 us window in one run at tt agreed: -1.1970 V both, ripple 4.70 and 5.25 mV
+       (development run with the boost plates tied low).
    * - D2
      - Start-up at slow took about 16.7 us from EN, against the 13.3 us budget.
      - costs start-up margin
      - A second nb_pump that swaps with the first from loop closure until RDY (BOOST from
        namib_ctrl, plates B3 and B4 from nb_nov). nb_por releases faster after a quick ramp
        (4.26 to 3.08 us at slow).
-     - boost_start in signoff/cases.toml: 4.35 us at slow against 9.55 us for one pump.
-       rail.t_good_us at slow: 9.89 to 10.56 us over seven runs (schematic core).
+     - boost_start in signoff/cases.toml: 4.17 us at slow against 9.34 us for one pump.
+       rail.t_good_us in CI: 9.96 to 10.66 us at slow, 7.1 to 7.2 us at tt, 6.0 us at fast.
    * - D3
      - A whole-circuit run costs about 20 CPU-seconds a simulated microsecond.
      - costs CI time
@@ -256,7 +257,8 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - breaks no_overlap
      - nb_von: a three-diode knee, a low-Vt PMOS that empties VON into VDD when the supply falls,
        and a ramp follower.
-     - off_gate_drop in signoff/cases.toml: 0.07 to 0.11 mV. top.arm_overlap_ns 0 at fast.
+     - off_gate_drop in signoff/cases.toml: 0.04 to 0.07 mV. top.arm_overlap_ns in CI: 0 at every
+       corner.
    * - D7
      - IL at slow and 85 C was 0.99 dB with no series resistance from ANT to the throws.
      - costs IL margin
@@ -290,7 +292,7 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - With EN low nothing drove the toggle flop, and large time steps flipped it. EN now holds the
        flop at Q = 0. The top bench also counted a parked plate as an edge when the supply fell
        through 1.2 V, so a step now counts only when the supply is up at both ends.
-     - nov_power_edges in signoff/cases.toml: 0. top.pump_edges_off in CI.
+     - nov_power_edges in signoff/cases.toml: 0. top.pump_edges_off in CI: 0 at every corner.
    * - D12
      - VNEG moves with the supply while the IP is held off: the deep n-wells under the VNEG
        p-wells (shifters and clamp) couple about 1 % of every supply step into the 150 pF rail,
@@ -300,14 +302,14 @@ figures are from the schematic unless a row says extracted, and CI figures are f
        at fast (development run). The supply fall in the top bench's second run still pulls VNEG
        to about -15 mV. Open: the deep n-wells of the shifters and the clamp could sit at VSS,
        which the drawn shifter does not allow yet.
-     - top.rail_off_mv, listed: 14.8, 14.2 and 14.8 mV at tt, slow and fast in development runs.
+     - top.rail_off_mv, listed: 14.96, 14.15 and 15.70 mV at tt, slow and fast in CI.
    * - D13
      - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
        with about 60 uA flowing back into the supply (development run of the landed top bench).
        The arms' deep n-wells, tied straight to VDD, were the likely path.
      - breaks stress
      - The arms' deep n-wells are fed through 50 kohm (row D7).
-     - top.vmax_v 1.98 V at fast.
+     - top.vmax_v in CI: 1.98 V at fast (the corner's own supply), 1.80 V tt, 1.62 V slow.
    * - D14
      - h3.vmax_v was 2.005 V at fast with the on level at 1.944 V.
      - breaks stress_rf
@@ -325,7 +327,8 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - costs coverage
      - The top bench has a 100 ns EN pulse in regulation with a second calibration and window,
        and SEL changes twice inside the dead time. The bridges sample at VDD/2.
-     - top bench in CI: three RDY rises, three windows.
+     - top bench in CI: three RDY rises, good_after_cal_ns 592, 863 and 444 ns at tt, slow and
+       fast.
    * - D17
      - The drawn cells have no well junctions in their extracted netlists, because Magic extracts
        none.
@@ -369,4 +372,4 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - bench timing
      - The first window starts 3.5 us after its throw change (it was 2 us), and the second 2 us
        after the last SEL change, when the boost pump is still helping at slow.
-     - top.rail_err_mv at slow in CI.
+     - top.rail_err_mv in CI: 14.0, 11.6 and 13.6 mV at tt, slow and fast.

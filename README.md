@@ -32,7 +32,34 @@ clamp, POR and on-level stay schematic.
 
 ## Results
 
-@RESULTS@
+The table comes from the last `make test` on a clean clone (signoff/namib.toml). The whole-circuit
+figures were simulated with nb_ls and nb_pump extracted from their layouts and every other block as
+its schematic with wire loads. nb_nov and nb_comp are drawn too, but
+the rows simulate their schematics (see signoff/pending, namib_schematic_cells). The rail figures
+span the nominal run and six fixed-seed mismatch samples at each corner. Rows that are not met stand
+in signoff/pending with their reasons.
+
+| figure | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|
+| mean rail after trim (V), 7 runs a corner | -1.225 to -1.175 | -1.2102 to -1.2068 | -1.2070 to -1.2054 | -1.2174 to -1.2067 | nb_ls, nb_pump extracted |
+| pre-trim rail error (mV), printed only | none | 0.7 to 32.7 | 0.2 to 21.6 | 0.9 to 46.1 | nb_ls, nb_pump extracted |
+| start-up, EN to within 5 % with calibration done (us) | 20 | 7.11 to 7.23 | 9.96 to 10.66 | 5.96 to 6.01 | nb_ls, nb_pump extracted |
+| ripple at 5 uA (mV p-p) | 10 | 4.74 to 6.88 | 3.67 to 6.13 | 4.47 to 8.28 | nb_ls, nb_pump extracted |
+| supply current in regulation (uA) | 40 | 26.8 | - | - | nb_ls, nb_pump extracted; logic not counted |
+| IL at 1.9 GHz (dB) | 1.0 at slow | 0.60 | 0.61 (-40 C), 0.80 (85 C) | 0.65 | schematic |
+| isolation at 1.9 GHz (dB) | 20 | 44.6 | 43.8 (-40 C), 41.8 (85 C) | 43.9 | schematic |
+| isolation at 0.9 GHz (dB), stretch | 30 | 51.0 | 50.2 | 50.3 | schematic |
+| H3 at +10 dBm, 0.9 GHz (dBc), stretch | -50 | -81.2 | -79.3 | -81.4 | schematic |
+| RF stress, raw peak (V) | 1.98 | 1.814 | 1.661 | 1.911 | schematic |
+| whole circuit, rail error (mV) | 25 | 14.0 | 11.6 | 13.6 | nb_ls, nb_pump extracted |
+| calibration before RDY (ns) | 0 or more | 592 | 863 | 444 | nb_ls, nb_pump extracted |
+| plate edges with EN low | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
+| rail while held off (mV) | 10 | 14.96 | 14.15 | 15.70 | nb_ls, nb_pump extracted; pending |
+| stress over 1 ns (V) | 1.98 | 1.80 | 1.62 | 1.98 | nb_ls, nb_pump extracted |
+| both arms of a throw on (ns) | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
+
+The drawn cells' own rows come from their configurations in the same run: nb_ls delay 7.2 to 7.5 ns (limit 50 ns), nb_pump
+k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.5 to 6.0 ns (limit 10 ns), nb_comp LSB 2.21, 1.44 and 2.99 mV at tt, slow and fast (limit 2.0 mV, missed at tt and fast), all extracted.
 
 ## Set-up
 
@@ -71,4 +98,23 @@ make diodes     # benches/diodes_*.inc, the kit diodes' series resistance restor
 
 ## CPU time
 
-@CPU@
+Each bench run is one ngspice process on one thread, and signoff runs at most eight at a time. The
+times below are the wall time of the run folders in the last `make test`, on an 8-core machine
+where the other configurations ran alongside.
+
+| bench | simulated | wall time a run |
+|---|---|---|
+| top | 56 us, three start-ups and two power-ups | about 30 minutes |
+| rail | 18.5 us, 21 runs | about 10 minutes |
+| ivdd | 14 us, tt only | 463 s |
+| h3 | 8.9 ns at 0.9 GHz | 5 s |
+| switch | operating point and AC | about 1 s a temperature |
+| blk_pump_start, blk_comp (signoff/cases.toml) | | 79 s at slow, 83 s at fast |
+
+signoff starts the rail runs before the top runs, so the top bench, the longest, ends the run: the
+namib configuration took 3430 s.
+
+The last `make test` on a clean clone with an empty HOME took 60 minutes (00:30:37 to 01:30:24 on the clock) of wall time and ended with
+"30 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls, nb_nov and nb_pump, and SIGNOFF OPEN for
+cases, namib and nb_comp with every failing row listed in signoff/pending. That is at the 60-minute
+limit and twice the 30-minute aim.
