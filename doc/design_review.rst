@@ -257,7 +257,7 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - breaks no_overlap
      - nb_von: a three-diode knee, a low-Vt PMOS that empties VON into VDD when the supply falls,
        and a ramp follower.
-     - off_gate_drop in signoff/cases.toml: 0.04 to 0.07 mV. top.arm_overlap_ns in CI: 0 at every
+     - off_gate_drop in signoff/cases.toml: 0.04 to 0.08 mV. top.arm_overlap_ns in CI: 0 at every
        corner.
    * - D7
      - IL at slow and 85 C was 0.99 dB with no series resistance from ANT to the throws.
@@ -364,7 +364,7 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - costs CI time
      - The namib rows simulate nb_ls and nb_pump extracted and nb_nov and nb_comp as schematics,
        which their own configurations judge extracted. Configurations with planted faults run
-       first, the others side by side, and the top bench starts first.
+       first, the others side by side.
      - CI wall time in the README. Listed as namib_schematic_cells.
    * - D22
      - At slow the top bench's first window came 2 us after a throw change, which the main pump
