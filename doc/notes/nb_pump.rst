@@ -214,3 +214,10 @@ pitch with F1 next to F2, and each top plate carried about 17 fF to VSS and 8 fF
 plate. blk_pump at slow then gave k = 29.55 uA/V at VNEG = -1.14 V on the extracted cell. The
 lines now stop at the last gate they serve, sit 0.9 um apart with VNEG between F1 and F2, and k
 came back to 30.2 uA/V.
+
+Bench probes after the port change
+----------------------------------
+
+When the well nodes became ports, blk_pump still probed them as inner nodes (v(xdut.n1),
+v(xdut.w1)), so its stress lines failed and the pump_k_slow row gave no value in a CI run. The bench
+now probes the bench-level well nets (xdut_n1, xdut_w1), and the row reads 30.4 uA/V at slow.

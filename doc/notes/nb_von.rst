@@ -121,3 +121,11 @@ were widened from 8 um to 10 um to take it back.
 
 A throw change still pulls VON down by 0.43 V to 0.57 V (blk_ls over the five corners), and the arm
 gates take 260 ns to 810 ns to reach 90 % of their swing.
+
+Drawable reservoir
+------------------
+
+The reservoir stacked cap_mim_m3_2 over cap_mim_m3_1 with both top plates at VON, which would have
+needed met4 at VON for one device and at VSS for the other, the fault first found in nb_cres. The
+upper device is now turned over so that met4, its bottom plate, is VON for both, and met5 is VSS.
+The capacitance is unchanged.
