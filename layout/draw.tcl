@@ -32,3 +32,11 @@ proc draw_wire {layer width x1 y1 x2 y2} {
     draw_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
+
+# finger pitch and gate-contact geometry of one generator device, as variables for dict with
+proc draw_geometry {gen params} {
+    set l [dict get $params l]
+    set gate_gap [expr {[string match p* $gen] ? 0.32 : 0.275}]
+    return [dict create w [dict get $params w] l $l nf [dict get $params nf] \
+        pitch [expr {$l + 0.29}] gate_gap $gate_gap shift [expr {($gate_gap + 0.035) / 2.0}]]
+}

@@ -41,12 +41,8 @@ proc nb_comp_device {top name gen params x edge_y anchor nets gate gate_channel 
     set params [dict merge {topc 1 botc 0 nf 1} $params]
     set ring [nb_comp_cell $cell $gen $params]
 
-    set w [dict get $params w]
-    set l [dict get $params l]
-    set nf [dict get $params nf]
-    set pitch [expr {$l + 0.29}]
-    set gate_gap [expr {[string match p* $gen] ? 0.32 : 0.275}]
-    set shift [expr {($gate_gap + 0.035) / 2.0}]
+    set geometry [draw_geometry $gen $params]
+    dict with geometry {}
     set ring_low [expr {[lindex $ring 1] / 200.0}]
     set ring_high [expr {[lindex $ring 3] / 200.0}]
     if {$anchor eq "bottom"} {

@@ -15,12 +15,8 @@ proc nb_ls_device {top name gen params x y} {
     # getcell lines up the fixed bounding box, which is the guard ring's centre line
     set ring [property FIXED_BBOX]
 
-    set w [dict get $params w]
-    set l [dict get $params l]
-    set nf [dict get $params nf]
-    set pitch [expr {$l + 0.29}]
-    set gate_gap [expr {[string match p* $gen] ? 0.32 : 0.275}]
-    set shift [expr {($gate_gap + 0.035) / 2.0}]
+    set geometry [draw_geometry $gen $params]
+    dict with geometry {}
 
     load $top
     set llx [expr {[lindex $ring 0] + round($x * 200)}]
