@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/rtl/namib_ctrl build/rtl/bench_ctrl
 
-.PHONY: all logic layout plots lock sim test diodes
+.PHONY: all logic layout cells plots datasheet lock sim test diodes
 
-all: logic layout lock
+all: logic layout cells lock
 
 logic: $(LOGIC)
 
@@ -20,6 +20,21 @@ build/rtl/namib_ctrl: rtl/namib_ctrl.sv
 build/rtl/bench_ctrl: benches/bench_ctrl.sv rtl/namib_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# namib_ctrl routed by the stock flow, on the kit's transistor-level cells, for the ivdd bench
+FLOW_HOME ?= /opt/orfs/flow
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+FLOW_MAKE := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
+CTRL_PORTS := CLK EN SEL CMP POR_OK CAL DIV_ON PUMP_EN CLAMP RDY BOOST TRIM ARM
+
+cells: build/flow/namib_ctrl_cells.sp
+
+build/flow/namib_ctrl_cells.sp: rtl/namib_ctrl.sv flow/config.mk flow/constraint.sdc tools/cells_spice.tcl
+	@mkdir -p build/flow; rm -rf build/flow/*/sky130hd/namib_ctrl/cells
+	$(FLOW_MAKE) FLOW_VARIANT=cells > build/flow/cells.log 2>&1 || { tail -n 20 build/flow/cells.log; exit 1; }
+	tclsh tools/cells_spice.tcl build/flow/results/sky130hd/namib_ctrl/cells/6_final.v \
+	    $(SC_HD)/spice/sky130_fd_sc_hd.spice $(SC_HD)/verilog/sky130_fd_sc_hd__blackbox.v 2 "$(CTRL_PORTS)" > $@.part
+	mv $@.part $@
 
 # drawn core, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -41,6 +56,32 @@ plots: layout
 	klayout -zz -r tools/layout_png.py -rd gds_dir=build/layout -rd png_dir=doc \
 	    -rd cells="$(DRAWN)"
 
+# datasheet plots, committed
+SHEET := build/datasheet
+SHEET_RAIL := build/signoff/datasheet.sim.plot_rail/spec/plot_rail/tt
+SHEET_SWITCH := build/signoff/datasheet.sim.plot_switch/spec/plot_switch
+SHEET_SPUR := build/signoff/namib.sim.model/spec/model/tt/spur_spectrum.txt
+
+# Every configuration in signoff/ runs in CI, so this one is written under build/ from namib.toml
+# without its benches and faults.
+datasheet: all plots
+	@mkdir -p $(SHEET)
+	awk '/^\[\[(bench|fault)\]\]/ {exit} {sub(/^name = "namib"$$/, "name = \"datasheet\""); print}' \
+	    signoff/namib.toml > $(SHEET)/plots.toml
+	printf '\n[[bench]]\nname = "plot_rail"\ndeck = "benches/plot_rail.sp"\nminutes = 30\n' >> $(SHEET)/plots.toml
+	printf '\n[[bench]]\nname = "plot_switch"\ndeck = "benches/plot_switch.sp"\n' >> $(SHEET)/plots.toml
+	$(SIGNOFF) sim $(SHEET)/plots.toml plot_rail --corner tt
+	$(SIGNOFF) sim $(SHEET)/plots.toml plot_switch --corner tt,slow --at temp=-40,27,85
+	$(SIGNOFF) sim signoff/namib.toml model --corner tt
+	QT_QPA_PLATFORM=offscreen klayout -z -r tools/plots.py -rd out_dir=doc \
+	    -rd rail=$(SHEET_RAIL)/rail_wave.txt \
+	    -rd "rail_note=plot_rail at tt, datasheet; nb_ls and nb_pump extracted, other blocks schematic" \
+	    -rd "switch=tt_27_C=$(SHEET_SWITCH)/tt_temp_27.0/switch_ac.txt slow_-40_C=$(SHEET_SWITCH)/slow_temp_-40.0/switch_ac.txt slow_85_C=$(SHEET_SWITCH)/slow_temp_85.0/switch_ac.txt" \
+	    -rd "switch_note=plot_switch at tt and slow, datasheet; schematic switch" \
+	    -rd spur=$(SHEET_SPUR) -rd "spur_note=model bench at tt, namib; spectrum at ANT from the model" \
+	    -rd "layouts=$(foreach cell,$(DRAWN),doc/layout_$(cell).png)" \
+	    -rd "core_note=drawn layout, make layout and make plots"
+
 # altermod blocks for the kit diodes, one a bench hierarchy
 SWITCH_TOPS := $(foreach s,a b,xvon$(s)=nb_von xls1$(s)=nb_ls xlh1$(s)=nb_ls xls2$(s)=nb_ls xlh2$(s)=nb_ls xsw$(s)=nb_spdt)
 diodes:
@@ -60,11 +101,12 @@ lock:
 sim: all
 	$(SIGNOFF) sim signoff/namib.toml top --corner tt
 
-# Own tests first, then every sign-off configuration, then the open items. Configurations with
-# planted faults run first and alone, because a fault copies the build folder. The others then run
-# side by side, because namib alone leaves cores idle at its end. The last line counts every test
-# and every configuration run.
-FAULTED := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
+# Own tests first, then every sign-off configuration, then the open items. The short
+# configurations with planted faults (cases, nb_ls) run first and alone, because a fault copies
+# the build folder while the others would still be writing to it. namib then starts with the rest:
+# its faults run at the end of its hour-long run, when the others have long finished. The last line
+# counts every test and every configuration run.
+FAULTED := $(filter-out signoff/namib.toml,$(shell grep -l '^\[\[fault\]\]' $(CONFIGS)))
 UNFAULTED := $(filter-out $(FAULTED),$(CONFIGS))
 
 test: all

@@ -1,6 +1,6 @@
-// Testbench wrapper around namib_ctrl for the rail and top benches. With MID high it holds the trim at
-// mid code, the loop closed and the second pump still, for the pre-trim error; with MID low it is
-// namib_ctrl unchanged.
+// Testbench wrapper around namib_ctrl for the rail, top and model benches. With MID high the wrapper
+// waits 100 cycles (5 us) after RDY and then holds the trim at mid code, the loop closed and the
+// second pump still, for the pre-trim error. With MID low it is namib_ctrl unchanged.
 
 `timescale 1ns / 1ps
 
@@ -41,13 +41,28 @@ module bench_ctrl (
       .ARM(arm)
   );
 
-  assign CAL = MID ? 1'b0 : cal;
-  assign DIV_ON = MID ? 1'b1 : div_on;
-  assign PUMP_EN = MID ? 1'b1 : pump_en;
-  assign CLAMP = MID ? 1'b0 : clamp;
-  assign RDY = MID ? 1'b0 : rdy;
-  assign BOOST = MID ? 1'b0 : boost;
-  assign TRIM = MID ? 5'b10000 : trim;
-  assign ARM = MID ? 4'b1001 : arm;
+  // mid code 5 us after RDY, until EN falls
+  localparam int MID_DELAY = 100;
+  logic [6:0] after_rdy = '0;
+  logic mid_on = 1'b0;
+
+  always @(posedge CLK or negedge EN) begin
+    if (!EN) begin
+      after_rdy <= '0;
+      mid_on <= 1'b0;
+    end else if (MID && rdy && !mid_on) begin
+      after_rdy <= after_rdy + 7'd1;
+      if (after_rdy == 7'(MID_DELAY - 1)) mid_on <= 1'b1;
+    end
+  end
+
+  assign CAL = mid_on ? 1'b0 : cal;
+  assign DIV_ON = mid_on ? 1'b1 : div_on;
+  assign PUMP_EN = mid_on ? 1'b1 : pump_en;
+  assign CLAMP = mid_on ? 1'b0 : clamp;
+  assign RDY = mid_on ? 1'b0 : rdy;
+  assign BOOST = mid_on ? 1'b0 : boost;
+  assign TRIM = mid_on ? 5'b10000 : trim;
+  assign ARM = mid_on ? 4'b1001 : arm;
 
 endmodule

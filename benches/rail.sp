@@ -5,31 +5,45 @@ vsup vdd_src 0 pwl(0 0 200n {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 vsel sel_src 0 0
-* MID holds the trim at mid code after the first window
-vmid mid_src 0 pwl(0 0 16.5u 0 16.501u {vdd})
+* MID: the wrapper holds the trim at mid code from 5 us after RDY
+vmid mid_src 0 {vdd}
 
 .include $ROOT/benches/namib_bench.inc
 
 .control
 set num_threads=1
 define max2(p, q) (p + q + abs(p - q)) / 2
-save v(vneg) v(cal_d)
-tran 5n 18.5u
+save v(vneg) v(cal_d) v(rdy)
+
+* The run pauses at RDY and ends 7 us later, so that the faster corners stop early. A run that
+* never reaches RDY ends at 30 us, and its windows fail to measure.
+stop when v(rdy) > 0.8
+tran 5n 30u
+let t_rdy = time[length(time) - 1]
+let t_end = t_rdy + 7u
+delete all
+stop when time > $&t_end
+resume
 
 * first window, 40 clock periods at 5 uA
-meas tran rail_mean_v avg v(vneg) from=14.5u to=16.5u
-meas tran low max v(vneg) from=14.5u to=16.5u
-meas tran high min v(vneg) from=14.5u to=16.5u
+* It starts 2.95 us after RDY, because the divider's tap lags the fast boost ramp and the rail
+* overshoots by about 25 mV at RDY, which takes about 3 us to drain (tt).
+let w1_start = t_rdy + 2.95u
+let w1_stop = t_rdy + 4.95u
+meas tran rail_mean_v avg v(vneg) from=$&w1_start to=$&w1_stop
+meas tran low max v(vneg) from=$&w1_start to=$&w1_stop
+meas tran high min v(vneg) from=$&w1_start to=$&w1_stop
 let ripple_mv = (low - high) * 1000
 
-* EN rise to the later of DONE and the last entry into +-5 %, before MID
+* EN rise to the later of DONE and the last entry into +-5 %, before mid code
 meas tran done when v(cal_d)=0.8 fall=1
-let outside = (abs(v(vneg) + 1.2) gt 0.06) * (time lt 16.5u)
+let outside = (abs(v(vneg) + 1.2) gt 0.06) * (time lt w1_stop)
 let last_out = vecmax(time * outside)
 let t_good_us = (max2(done, last_out) - 1u) * 1e6
 
 * second window at mid code, after 1 us of settling
-meas tran mid_mean avg v(vneg) from=17.5u to=18.5u
+let w2_start = t_rdy + 6u
+meas tran mid_mean avg v(vneg) from=$&w2_start to=$&t_end
 let pretrim_err_mv = abs(mid_mean + 1.2) * 1000
 
 echo "rail_mean_v = $&rail_mean_v"

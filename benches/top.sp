@@ -3,7 +3,7 @@ Namib-Bias top: supply ramps, enable, calibration, throws, enable pulse, disable
 *        100 ns EN-low pulse, second calibration and start-up, SEL changed twice inside the dead
 *        time, window 2, EN fall, 3 us disabled
 * run 2: the supply goes down and ramps again with EN tied to it, SEL toggled during calibration,
-*        window 3
+*        until the new throw is on
 * Every case shares one transient, because d_cosim does not come back after a reset.
 
 vsup vdd_src 0 pwl(0 0 2u {vdd} 38.5u {vdd} 39.5u 0 40.5u 0 42.5u {vdd})
@@ -39,7 +39,9 @@ save v(vdd) v(vneg) v(en) v(rdy) v(cal_d) v(xa.b1) v(xa.b2) v(xa.b3) v(xa.b4) v(
 + v(xa.xspdt.xsh2.b1) v(xa.xspdt.xsh2.b2) v(xa.xspdt.xsh2.b3) v(xa.xspdt.xsh2.b4)
 + v(xa.xspdt.xsh2.n1) v(xa.xspdt.xsh2.n2) v(xa.xspdt.xsh2.n3)
 
-tran 5n 56u
+* Run 2 ends 1 us after its arms turn on (48.3 us at slow). Its start-up is the rail bench's and
+* is left out, because the top bench is the longest run of CI.
+tran 5n 49.5u
 
 * stress: one column a switch device, the largest of its six terminal pairs
 set tops = ( ant rf1 ant rf2 )
@@ -78,26 +80,21 @@ let overlap = both(v(g_s1), v(g_h1)) + both(v(g_s2), v(g_h2))
 let overlap_time = integ(overlap)
 let arm_overlap_ns = overlap_time[length(overlap_time) - 1] * 1e9
 
-* windows after the throw, after the EN pulse and its SEL changes, and after the second ramp
+* windows after the throw, and after the EN pulse and its SEL changes
 meas tran mean1 avg v(vneg) from=19.5u to=21u
 meas tran mean2 avg v(vneg) from=34u to=35.5u
-meas tran mean3 avg v(vneg) from=54.5u to=56u
-let rail_err_mv = max2(max2(abs(mean1 + 1.2), abs(mean2 + 1.2)), abs(mean3 + 1.2)) * 1000
+let rail_err_mv = max2(abs(mean1 + 1.2), abs(mean2 + 1.2)) * 1000
 
-* RDY against calibration and rail, for each of the three start-ups
+* RDY against calibration and rail, for both start-ups of run 1
 meas tran done1 when v(cal_d)=0.8 fall=1
 meas tran inside1 when v(vneg)=-1.14 fall=1 from=3.5u
 meas tran ready1 when v(rdy)=0.8 rise=1
 meas tran done2 when v(cal_d)=0.8 fall=1 from=21.1u
 meas tran inside2 when v(vneg)=-1.14 fall=1 from=21.1u
 meas tran ready2 when v(rdy)=0.8 rise=1 from=21.1u
-meas tran done3 when v(cal_d)=0.8 fall=1 from=40.5u
-meas tran inside3 when v(vneg)=-1.14 fall=1 from=40.5u
-meas tran ready3 when v(rdy)=0.8 rise=1 from=40.5u
 let after1 = ready1 - max2(done1, inside1)
 let after2 = ready2 - max2(done2, inside2)
-let after3 = ready3 - max2(done3, inside3)
-let good_after_cal_ns = min2(min2(after1, after2), after3) * 1e9
+let good_after_cal_ns = min2(after1, after2) * 1e9
 
 * held off: the first ramp with EN low, and from 2 us after EN falls until POR_OK rises again
 meas tran por_rise when v(xa.por_ok)=0.8 rise=1 from=40.5u

@@ -294,15 +294,17 @@ figures are from the schematic unless a row says extracted, and CI figures are f
        through 1.2 V, so a step now counts only when the supply is up at both ends.
      - nov_power_edges in signoff/cases.toml: 0. top.pump_edges_off in CI: 0 at every corner.
    * - D12
-     - VNEG moves with the supply while the IP is held off: the deep n-wells under the VNEG
-       p-wells (shifters and clamp) couple about 1 % of every supply step into the 150 pF rail,
-       and the clamp's gate lags the supply.
+     - VNEG moves with the supply while the IP is held off. On the first ramp the deep n-wells
+       under the VNEG p-wells couple part of the supply step into the 150 pF rail before the
+       clamp's gate is up. On a supply fall with EN low, the plates that nb_nov parked at VDD
+       pulled their flying caps below VSS, and the pumps' output switches dumped that into VNEG
+       (-15 mV).
      - breaks rail_off
-     - The VON ramp follower lets the clamp turn on earlier, which holds the first ramp to 9.8 mV
-       at fast (development run). The supply fall in the top bench's second run still pulls VNEG
-       to about -15 mV. Open: the deep n-wells of the shifters and the clamp could sit at VSS,
-       which the drawn shifter does not allow yet.
-     - top.rail_off_mv, listed: 14.96, 14.15 and 15.70 mV at tt, slow and fast in CI.
+     - The VON ramp follower lets the clamp turn on earlier (first ramp 9.8 mV at fast, development
+       run). nb_nov now parks all four plates at VSS while the pump is disabled, which took the
+       supply fall from -15.4 to -4.7 mV in a development deck. Moving the wells to VSS gave only
+       2 mV more and was not done.
+     - top.rail_off_mv: 8.96 mV at fast (development run of the top bench); CI gives every corner.
    * - D13
      - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
        with about 60 uA flowing back into the supply (development run of the landed top bench).
@@ -373,3 +375,72 @@ figures are from the schematic unless a row says extracted, and CI figures are f
      - The first window starts 3.5 us after its throw change (it was 2 us), and the second 2 us
        after the last SEL change, when the boost pump is still helping at slow.
      - top.rail_err_mv in CI: 14.0, 11.6 and 13.6 mV at tt, slow and fast.
+
+Model, logic bench and flow
+---------------------------
+
+These rows come from one review of the real-number model, the logic's testbench, the flow and the
+changes to the rail, top and ivdd benches, made by a reviewer who had no part in them, and from
+cases met while building them. The reviewer worked the cases through with mutations of a copy of
+namib_ctrl in Icarus and by reading the flow's reports. No whole-circuit run was made for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, result
+   * - M1
+     - A namib_ctrl that stops the pump or the divider once RDY is high passed the logic bench, with
+       the model's rail drifting to -0.89 V. VNEG was checked once, 1.5 us after RDY.
+     - breaks logic_bench
+     - While RDY, EN and POR_OK are high, the testbench checks every period that PUMP_EN and DIV_ON
+       are high, CLAMP is low and VNEG is within 5 % of -1.20 V.
+     - Both mutations now give 11 failures (development run of benches/logic.tcl).
+   * - M2
+     - RDY on a timer in place of the first skipped decision passed. RDY was only checked against
+       CAL and PUMP_EN.
+     - misleads
+     - At RDY the testbench checks that the logic's clock edge saw CMP low and that VNEG is in the
+       band, and once the loop has run eight periods RDY must follow the first edge that sees CMP
+       low. A timer of 40 or 100 periods is caught. A timer of 63 periods is not, because with the
+       tt parameters it lands on the same edge as the first skipped decision. Only one parameter
+       file is run, so that case stays open.
+     - logic.failures 0 in CI; mutations in a development run.
+   * - M3
+     - The 3-vote majority of the trim search is untested: one decision a bit also passes, because
+       the model's comparator noise (0.1 mV rms at tt) is far below the 1.5 mV LSB.
+     - misleads
+     - Not fixed. A case with an offset within 0.1 LSB of a code boundary and added noise of about
+       0.5 LSB would test it.
+     - none, open
+   * - M4
+     - The rail bench's first window was 39 clock periods once the run stopped at RDY.
+     - cosmetic
+     - It starts 2.95 us after RDY and ends 50 ns before mid code, 40 periods.
+     - benches/rail.sp
+   * - M5
+     - The ivdd bench printed the supply current even if the logic on the cells never left reset,
+       which would leave the pump still and read low.
+     - misleads
+     - ivdd_ua is printed only if CAL was low at 0.9 us (reset) and RDY was high at the window.
+     - ivdd.ivdd_ua in CI.
+   * - M6
+     - The clock tree builder added two bufinv_16 dummy loads to balance the leaf nets, which only
+       cost supply current in a block with 37 ns of setup slack.
+     - costs ivdd
+     - CTS runs with -dont_use_dummy_load and clkbuf_2/clkbuf_4 only. The routed netlist, with its
+       tree and hold buffers, runs on the cells' transistors in the ivdd bench.
+     - flow.* and ivdd.ivdd_ua in CI.
+   * - M7
+     - CI time. The model fault reruns the model bench at three corners after the namib run, the
+       model adds three runs, and the ivdd bench is about four times slower with the logic on
+       transistors. The estimate was 64 minutes or more against 60.
+     - breaks CI time
+     - The rail bench stops 7 us after RDY (at 30 us if RDY never comes), which shortens the
+       tt and fast runs. The top bench's second run ends 1 us after its throw turns on, and ivdd
+       measures 40 periods from 12 us.
+     - CI wall time in the README.

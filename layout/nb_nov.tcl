@@ -43,6 +43,10 @@ set nb_nov_devices {
     xt4n  nfet_01v8 0.42 0.15 t      tn      VSS
     xe1p  pfet_01v8 0.42 0.15 enb    EN      VDD
     xe1n  nfet_01v8 0.42 0.15 enb    EN      VSS
+    xe2p  pfet_01v8 0.42 0.15 pe     EN      VDD
+    xe3p  pfet_01v8 0.42 0.15 pe     PUMP_EN VDD
+    xe2n  nfet_01v8 0.84 0.15 pe     EN      e2x
+    xe3n  nfet_01v8 0.84 0.15 e2x    PUMP_EN VSS
     xm1n  nfet_01v8 0.42 0.15 d      tn      q
     xm1p  pfet_01v8 0.42 0.15 d      t       q
     xm2n  nfet_01v8 0.42 0.15 d      t       qb
@@ -82,13 +86,17 @@ set nb_nov_devices {
     xa7p  pfet_01v8 3    0.15 B1     p1g     VDD
     xa7q  pfet_01v8 3    0.15 B1     p1g     VDD
     xa7n  nfet_01v8 2    0.15 B1     n1g     VSS
-    xb1p  pfet_01v8 0.84 0.15 p2g    qb      VDD
+    xk1p  pfet_01v8 0.84 0.15 k1x    pe      VDD
+    xk2p  pfet_01v8 0.84 0.15 q2     q       k1x
+    xk1n  nfet_01v8 0.42 0.15 q2     q       VSS
+    xk2n  nfet_01v8 0.42 0.15 q2     pe      VSS
+    xb1p  pfet_01v8 0.84 0.15 p2g    q2      VDD
     xb2p  pfet_01v8 0.84 0.15 p2g    n2i     VDD
     xb1n  nfet_01v8 0.84 0.15 p2g    n2i     b1x
-    xb2n  nfet_01v8 0.84 0.15 b1x    qb      VSS
-    xb3p  pfet_01v8 0.84 0.15 b1y    qb      VDD
+    xb2n  nfet_01v8 0.84 0.15 b1x    q2      VSS
+    xb3p  pfet_01v8 0.84 0.15 b1y    q2      VDD
     xb4p  pfet_01v8 0.84 0.15 n2g    p2i     b1y
-    xb3n  nfet_01v8 0.42 0.15 n2g    qb      VSS
+    xb3n  nfet_01v8 0.42 0.15 n2g    q2      VSS
     xb4n  nfet_01v8 0.42 0.15 n2g    p2i     VSS
     xb5p  pfet_01v8 0.42 0.15 n2i    n2g     VDD
     xb5n  nfet_01v8 0.42 0.15 n2i    n2g     VSS
@@ -128,13 +136,17 @@ set nb_nov_devices {
     xc7p  pfet_01v8 3    0.15 B3     p3g     VDD
     xc7q  pfet_01v8 3    0.15 B3     p3g     VDD
     xc7n  nfet_01v8 2    0.15 B3     n3g     VSS
-    xf1p  pfet_01v8 0.84 0.15 p4g    y4      VDD
+    xj1p  pfet_01v8 0.84 0.15 j1x    pe      VDD
+    xj2p  pfet_01v8 0.84 0.15 y4n    x3      j1x
+    xj1n  nfet_01v8 0.42 0.15 y4n    x3      VSS
+    xj2n  nfet_01v8 0.42 0.15 y4n    pe      VSS
+    xf1p  pfet_01v8 0.84 0.15 p4g    y4n     VDD
     xf2p  pfet_01v8 0.84 0.15 p4g    n4i     VDD
     xf1n  nfet_01v8 0.84 0.15 p4g    n4i     f1x
-    xf2n  nfet_01v8 0.84 0.15 f1x    y4      VSS
-    xf3p  pfet_01v8 0.84 0.15 f1y    y4      VDD
+    xf2n  nfet_01v8 0.84 0.15 f1x    y4n     VSS
+    xf3p  pfet_01v8 0.84 0.15 f1y    y4n     VDD
     xf4p  pfet_01v8 0.84 0.15 n4g    p4i     f1y
-    xf3n  nfet_01v8 0.42 0.15 n4g    y4      VSS
+    xf3n  nfet_01v8 0.42 0.15 n4g    y4n     VSS
     xf4n  nfet_01v8 0.42 0.15 n4g    p4i     VSS
     xf5p  pfet_01v8 0.42 0.15 n4i    n4g     VDD
     xf5n  nfet_01v8 0.42 0.15 n4i    n4g     VSS
@@ -154,16 +166,16 @@ set nb_nov_devices {
 set nb_nov_strips {
     {{xd1n xd1p} {xd2n xd2p} {xx2n xx2p} {- xd1sp} {xd1sn -} {xx4n xx4p}
      {xx1n xx1p} {xx3n xx3p} {xi1n xi1p} {xi0n xi0p} {xs2n xs2p} {xs1n xs1p}
-     {xt1n xt1p} {xt2n xt2p} {xt3n xt3p} {xt4n xt4p} {xe1n xe1p}}
+     {xt1n xt1p} {xt2n xt2p} {xt3n xt3p} {xt4n xt4p} {xe1n xe1p} {xe2n xe2p} {xe3n xe3p}}
     {{xm1n xm2p} {xm2n xm1p} {xl1n xl4p} {xl4n xl1p} {xl2o xl2p} {xl2n xl2q}
      {xl3n xl3p} {xl5n xl8p} {xl8n xl5p} {xl6o xl6p} {xl6n xl6q} {xl7n xl7p}
      {xg1n xg1p} {xg2n xg2p} {xg3n xg3p} {xh1n xh5p} {xh5n xh1p} {xh2n xh2p}
      {xh3n xh3p} {xh4n xh4p}}
     {{xa2n xa1p} {xa1n xa2p} {xa3n xa3p} {xa4n xa4p} {xa5n xa5p} {xa6n xa6p}
-     {- xa7p} {- xa7q} {xa7n -} {xb2n xb1p} {xb1n xb2p} {xb3n xb3p} {xb4n xb4p}
+     {- xa7p} {- xa7q} {xa7n -} {xk1n xk2p} {xk2n xk1p} {xb2n xb1p} {xb1n xb2p} {xb3n xb3p} {xb4n xb4p}
      {xb5n xb5p} {xb6n xb6p} {- xb7p} {- xb7q} {xb7n -}}
     {{xc2n xc1p} {xc1n xc2p} {xc3n xc3p} {xc4n xc4p} {xc5n xc5p} {xc6n xc6p}
-     {- xc7p} {- xc7q} {xc7n -} {xf2n xf1p} {xf1n xf2p} {xf3n xf3p} {xf4n xf4p}
+     {- xc7p} {- xc7q} {xc7n -} {xj1n xj2p} {xj2n xj1p} {xf2n xf1p} {xf1n xf2p} {xf3n xf3p} {xf4n xf4p}
      {xf5n xf5p} {xf6n xf6p} {- xf7p} {- xf7q} {xf7n -}}
 }
 

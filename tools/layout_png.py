@@ -1,6 +1,7 @@
 # Renders each drawn cell's GDS to a small PNG with the kit's layer colours.
 # usage: klayout -zz -r tools/layout_png.py -rd gds_dir=DIR -rd png_dir=DIR -rd cells="a b"
 import os
+import sys
 import pya
 
 layer_props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -9,7 +10,8 @@ layer_props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 for cell in cells.split():
     gds = os.path.join(gds_dir, cell + ".gds")
     if not os.path.isfile(gds):
-        raise SystemExit("layout_png: no " + gds)
+        print("layout_png: no " + gds)
+        sys.exit(1)
     view = pya.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(layer_props)

@@ -195,3 +195,14 @@ the generator. With the gate contact asked for on one side only, the generator s
 contact of the second finger on the other side, where our diffusion strips leave the device, so
 Magic found metal1 spacing errors and the strips would have shorted to the gate. Each plate PMOS is
 now two single-finger 3 um devices side by side.
+
+**Plates parked at VDD.** With the pump disabled the flop rests at Q = 0, so B2 and B4 sat at VDD.
+When the supply fell with EN low, each of those plates pulled its flying cap's free node to about
+-0.6 V, and the output switch dumped that charge into VNEG. A short development deck (held off,
+supply down in 1 us and up again with EN tied, fast) showed VNEG at -15.4 mV, still falling after
+VDD had reached 0. Tying the shifters' and clamp's deep n-wells to VSS in the same deck moved it only
+to -13.4 mV, so the wells were not the main path. B2 and B4 now come from NOR gates with the inverted
+AND of EN and PUMP_EN (node pe), so all four plates rest at VSS whenever the pump is disabled. The
+same deck then gave -4.7 mV on the supply fall, and the top bench at fast gave rail_off 8.96 mV
+(15.70 mV before). The drawn cell has the two NOR gates and the NAND, and passes DRC, LVS and its
+rows in signoff/nb_nov.toml.

@@ -1,0 +1,95 @@
+Logic through the OpenROAD flow
+===============================
+
+namib_ctrl goes through the stock OpenROAD-flow-scripts flow on sky130hd. flow/config.mk points
+the flow at rtl/namib_ctrl.sv (read by yosys-slang) and flow/constraint.sdc, and flow/run.tcl runs
+it into build/flow, so nothing is written under $FLOW_HOME. The run takes a little over a minute
+on two threads (NUM_CORES = 2).
+
+Corners and constraints
+-----------------------
+
+The flow times and repairs two corners at once (CORNERS = slow fast). Their Liberty files are the
+ones closest to the IP's own corners:
+
+======  =======================================  ================
+corner  Liberty (sky130_fd_sc_hd)                IP corner
+======  =======================================  ================
+slow    ``ss_n40C_1v60``                         ss, 1.62 V, -40 C
+fast    ``ff_100C_1v95``                         ff, 1.98 V, 85 C
+======  =======================================  ================
+
+Synthesis maps onto the platform's typical library, as the stock flow does. The clock is the
+20 MHz bench clock. The inputs and outputs get a fifth of the period each, which stands in for the
+comparator after its strobe and for the level shifters. The SDC sets a 5 % on-chip derate
+(``set_timing_derate -early 0.95`` and ``-late 1.05``). It has no corner option, so it holds for
+both corners, and the flow carries it into every SDC it writes.
+
+The hold repair works to HOLD_SLACK_MARGIN = 0.1 ns, with a clock uncertainty of 0.1 ns for hold
+and 0.25 ns for setup.
+
+The first run had one uncertainty of 0.25 ns for both checks and a margin of 0.2 ns. The repair
+then had to find 0.45 ns on every short path at the fast corner, where a flop's clock to output is
+about 0.3 ns, and it put in 57 delay cells (dlygate4sd3 and clkdlybuf4s15) for 43 flops, mostly
+on the reset fan-out and the synchroniser stages. Jitter does not act on a same-edge hold check,
+so hold now gets 0.1 ns of uncertainty, and the run needs 22 repair buffers.
+
+Figures
+-------
+
+``tclsh flow/run.tcl`` deletes the old run, runs the flow and prints:
+
+====================  ==========================================================
+figure                source
+====================  ==========================================================
+drc_violations        ``detailedroute__route__drc_errors`` in 5_2_route.json
+antenna_violations    ``detailedroute__antenna__violating__nets`` in 5_2_route.json
+setup_slack_ns        worst of all path groups at slow and fast
+hold_slack_ns         worst of all path groups at slow and fast
+derate_pct            smaller of the early and late margins in 6_final.sdc
+====================  ==========================================================
+
+The flow's own reports give the worst path over both corners together, not each corner's. So
+after the flow we load 6_final.odb, 6_final.sdc and the extracted 6_final.spef once more (through
+the flow's ``make run``) and print ``report_checks -format slack_only`` for each corner and each
+of max and min. The worst of these agrees with the flow's ``finish__timing__setup__ws`` and
+``finish__timing__hold__ws``. The derate is read from 6_final.sdc, the constraints that the flow
+wrote at its end, so a derate that got lost on the way shows up as a failure. A missing report,
+a missing corner or a value that isn't a number stops the script with a non-zero exit.
+tests/test_flow.tcl checks the parsing on short excerpts in tests/cases/flow.
+
+Clock tree
+----------
+
+With its default buffer list, CTS built the 43-flop tree from clkbuf_16 and bufinv_16 cells. At
+20 MHz that tree is far stronger than needed, and every femtofarad of it counts in the supply
+current. CTS_BUF_LIST now allows only clkbuf_2 and clkbuf_4.
+
+The OpenROAD on this machine has no ``-corner`` option on report_worst_slack (``STA-0562``): the
+corners are scenes now, so the read-back uses ``report_checks -scenes``.
+
+Logic on the kit's transistors
+------------------------------
+
+For the supply-current bench the synthesised netlist (1_2_yosys.v of a synthesis-only run under
+FLOW_VARIANT=synth) is turned into a SPICE subcircuit by tools/cells_spice.tcl. The subcircuit's
+ports are VDD and VSS, then the module's ports in their order, with buses written from the left
+index down (TRIM_4 ... TRIM_0). Each cell's VPWR and VPB go to VDD, VGND and VNB go to VSS. Every
+net gets a 2 fF wire load. Constant pins are refused, because the flow ties them with conb_1 cells.
+The script also refuses an input pin left open, a net with two drivers or none, two ports joined by
+``assign`` and net names that differ only in case (ngspice ignores case). tests/test_cells_spice.tcl
+covers these cases.
+
+The flops start from a known state because reset is asynchronous. EN is low for the first
+microsecond and POR_OK is low during the supply ramp, so every flop is cleared or set while the
+supply comes up.
+
+Port order differs between netlists
+-----------------------------------
+
+A trial with the routed netlist (6_final.v, with its clock tree and hold buffers) read 169.6 uA with
+RDY low and PUMP_EN at 0.69 V. OpenROAD's write_verilog lists the ports in its own order (BOOST,
+CAL, CLAMP, CLK, ...), not in the order of the RTL, and the deck connects the subcircuit by
+position, so outputs drove inputs. The supply-current bench therefore takes only the synthesis
+netlist, whose ports keep the RTL order (CLK, EN, SEL, CMP, POR_OK, CAL, DIV_ON, PUMP_EN, CLAMP,
+RDY, BOOST, TRIM, ARM). Check the ``.subckt`` line before a netlist from another writer is used.

@@ -64,14 +64,16 @@ k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.5 to 
 ## Set-up
 
 ```
-make            # logic for d_cosim, the drawn core into build/layout, the locked limits compared
+make            # logic for d_cosim, the drawn core, the logic routed on sky130_fd_sc_hd, lock compared
 make test       # own tests, signoff run on every configuration, open items
 make plots      # doc/layout_*.png from the drawn core
+make datasheet  # doc/plot_*.png for doc/datasheet.rst, from runs at tt and slow
 make diodes     # benches/diodes_*.inc, the kit diodes' series resistance restored
 ```
 
 `.ci/run` installs what is missing and calls `make test`. The PDK is expected under PDK_ROOT
-(default /opt/pdk) and ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout and signoff on PATH.
+(default /opt/pdk), OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), and ngspice 45,
+Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on PATH.
 
 `make sim` runs the top bench at the typical corner and prints its figures.
 
@@ -89,7 +91,8 @@ make diodes     # benches/diodes_*.inc, the kit diodes' series resistance restor
 | tool | use |
 |---|---|
 | ngspice 45 with d_cosim | every bench, the logic co-simulated |
-| Icarus Verilog 13 | the logic, compiled for d_cosim |
+| Icarus Verilog 13 | the logic, compiled for d_cosim; the real-number model (rtl/namib_model.sv) and the logic's testbench |
+| Yosys, OpenROAD (OpenROAD-flow-scripts, sky130hd) | the logic through the stock flow (flow/run.tcl), slow and fast corners with a 5 % derate; the routed netlist runs on the cells' transistors in the ivdd bench. The flow's `make lvs` fails as installed and is not used, so the flow's LVS is not claimed |
 | Magic | the drawn core (layout/core.tcl), and signoff's extraction |
 | netgen, KLayout | used by signoff for LVS and DRC; KLayout also renders the layout plots |
 | signoff | the project's sign-off; only SIGNOFF PASS, its last line, is signed off |
