@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/rtl/namib_ctrl build/rtl/bench_ctrl
 
-.PHONY: all logic layout cells plots datasheet lock sim test diodes
+.PHONY: all logic layout cells plots datasheet ivdd-cells lock sim test diodes
 
-all: logic layout cells lock
+all: logic layout lock
 
 logic: $(LOGIC)
 
@@ -81,6 +81,15 @@ datasheet: all plots
 	    -rd spur=$(SHEET_SPUR) -rd "spur_note=model bench at tt, namib; spectrum at ANT from the model" \
 	    -rd "layouts=$(foreach cell,$(DRAWN),doc/layout_$(cell).png)" \
 	    -rd "core_note=drawn layout, make layout and make plots"
+
+# supply current with the routed logic on the kit's cells, too long for CI
+IVDD_CELLS := build/ivdd_cells
+ivdd-cells: all cells
+	@mkdir -p $(IVDD_CELLS)
+	awk '/^\[\[(bench|fault)\]\]/ {exit} {sub(/^name = "namib"$$/, "name = \"ivdd_cells\""); print}' \
+	    signoff/namib.toml > $(IVDD_CELLS)/ivdd.toml
+	printf '\n[[bench]]\nname = "ivdd_cells"\ndeck = "benches/ivdd_cells.sp"\nminutes = 120\n' >> $(IVDD_CELLS)/ivdd.toml
+	$(SIGNOFF) sim $(IVDD_CELLS)/ivdd.toml ivdd_cells --corner tt
 
 # altermod blocks for the kit diodes, one a bench hierarchy
 SWITCH_TOPS := $(foreach s,a b,xvon$(s)=nb_von xls1$(s)=nb_ls xlh1$(s)=nb_ls xls2$(s)=nb_ls xlh2$(s)=nb_ls xsw$(s)=nb_spdt)

@@ -240,20 +240,25 @@ Waveforms
 
 .. figure:: plot_rail.png
 
-   VNEG against time from EN at the typical corner with the 5 uA load, and the rail bench's window
-   (shaded above) at full scale below. Bench benches/plot_rail.sp, which is the rail bench's
-   stimulus up to the end of its first window, run by ``make datasheet`` with ``signoff sim`` at tt
-   in the configuration datasheet (namib.toml's netlists: nb_ls and nb_pump extracted, every other
-   block schematic), on commit 526bfa6. Its figures (mean -1.2097 V, ripple 6.31 mV, start-up
-   7.16 us) equal those of the CI rail run at tt in the table.
+   VNEG against time from EN at the typical corner with the 5 uA load, and a 2 us ripple window
+   (shaded above, 13.5 to 15.5 us after EN) at full scale below. Bench benches/plot_rail.sp, which is
+   the rail bench's stimulus with the trim left alone, run by ``make datasheet`` with ``signoff sim``
+   at tt in the configuration datasheet (namib.toml's netlists: nb_ls and nb_pump extracted, every
+   other block schematic). Its figures are mean -1.2097 V, ripple 6.91 mV and start-up 7.16 us.
+   The CI rail bench measures its window from 2.95 us after RDY, so its figures differ slightly.
 
 .. figure:: plot_switch.png
 
    Insertion loss and isolation from ANT, against frequency, for both throws. Bench
    benches/plot_switch.sp (the switch bench swept from 0.5 to 3 GHz in 50 MHz steps), run by
-   ``make datasheet`` at tt (27 C) and slow (-40 C and 85 C) in the configuration datasheet on commit 526bfa6,
+   ``make datasheet`` at tt (27 C) and slow (-40 C and 85 C) in the configuration datasheet,
    schematic switch. The two throws agree to within 0.001 dB, so their traces overlap. The
    figures at 1.9 GHz equal those of the CI switch runs.
 
-The pump spur at ANT comes from the model, which is not built yet. ``make datasheet SPUR=FILE``
-draws plot_spur.png from a two-column text file of frequency in Hz and power in dBm.
+.. figure:: plot_spur.png
+
+   Spectrum of the pump's ripple at ANT into 50 ohm at the typical corner. The model
+   (rtl/namib_model.sv) runs 2 ms of regulation with parameters from block runs at tt, and each line
+   of the rail's spectrum is multiplied by the coupling from VNEG to ANT of the switch's AC run.
+   Bench benches/model.tcl, run by ``make datasheet`` with ``signoff sim`` at tt in signoff/namib.toml.
+   The worst line is -115.3 dBm at 14.2 MHz.

@@ -294,17 +294,21 @@ figures are from the schematic unless a row says extracted, and CI figures are f
        through 1.2 V, so a step now counts only when the supply is up at both ends.
      - nov_power_edges in signoff/cases.toml: 0. top.pump_edges_off in CI: 0 at every corner.
    * - D12
-     - VNEG moves with the supply while the IP is held off. On the first ramp the deep n-wells
-       under the VNEG p-wells couple part of the supply step into the 150 pF rail before the
-       clamp's gate is up. On a supply fall with EN low, the plates that nb_nov parked at VDD
-       pulled their flying caps below VSS, and the pumps' output switches dumped that into VNEG
-       (-15 mV).
+     - VNEG moves while the IP is held off. On a supply fall with EN low, the plates that nb_nov
+       parked at VDD pulled their flying caps below VSS, and the pumps' output switches dumped that
+       into VNEG (-15 mV at fast). On the first ramp VNEG rises instead: at tt it reaches +10.8 mV
+       at 1.4 us (VDD 1.26 V), because the deep n-wells under the VNEG p-wells couple the ramp into
+       the rail and the thick-oxide clamp, whose gate follows the supply, conducts only from about
+       1.3 V of supply.
      - breaks rail_off
-     - The VON ramp follower lets the clamp turn on earlier (first ramp 9.8 mV at fast, development
-       run). nb_nov now parks all four plates at VSS while the pump is disabled, which took the
-       supply fall from -15.4 to -4.7 mV in a development deck. Moving the wells to VSS gave only
-       2 mV more and was not done.
-     - top.rail_off_mv: 8.96 mV at fast (development run of the top bench); CI gives every corner.
+     - Three attempts. The VON ramp follower lets the clamp turn on earlier (first ramp 9.8 mV at
+       fast, development run). nb_nov now parks all four plates at VSS while the pump is disabled,
+       which took the supply fall from -15.4 to -4.7 mV (development deck at fast). Tying the
+       shifters' and clamp's deep n-wells to VSS was tried on the schematic only: it took the first
+       ramp at fast from 9.72 to 7.24 mV, but the drawn shifter keeps its pull-up PMOS in the same
+       deep n-well, so it was not carried into the layout. The first ramp at tt stays above 10 mV.
+     - top.rail_off_mv: 11.26 mV at tt and 8.96 mV at fast in development runs of the top bench;
+       CI figures in signoff/pending.
    * - D13
      - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
        with about 60 uA flowing back into the supply (development run of the landed top bench).
@@ -423,24 +427,27 @@ namib_ctrl in Icarus and by reading the flow's reports. No whole-circuit run was
      - It starts 2.95 us after RDY and ends 50 ns before mid code, 40 periods.
      - benches/rail.sp
    * - M5
-     - The ivdd bench printed the supply current even if the logic on the cells never left reset,
-       which would leave the pump still and read low.
+     - The supply-current bench with the logic on the cells printed its figure even if the logic
+       never left reset, which would leave the pump still and read low.
      - misleads
-     - ivdd_ua is printed only if CAL was low at 0.9 us (reset) and RDY was high at the window.
-     - ivdd.ivdd_ua in CI.
+     - benches/ivdd_cells.sp prints ivdd_ua only if CAL was low at 0.9 us (reset) and RDY was high
+       when the window starts.
+     - make ivdd-cells.
    * - M6
      - The clock tree builder added two bufinv_16 dummy loads to balance the leaf nets, which only
        cost supply current in a block with 37 ns of setup slack.
      - costs ivdd
      - CTS runs with -dont_use_dummy_load and clkbuf_2/clkbuf_4 only. The routed netlist, with its
-       tree and hold buffers, runs on the cells' transistors in the ivdd bench.
-     - flow.* and ivdd.ivdd_ua in CI.
+       tree and hold buffers, runs on the cells' transistors in benches/ivdd_cells.sp.
+     - flow.* in CI; make ivdd-cells.
    * - M7
-     - CI time. The model fault reruns the model bench at three corners after the namib run, the
-       model adds three runs, and the ivdd bench is about four times slower with the logic on
-       transistors. The estimate was 64 minutes or more against 60.
+     - CI time. The model fault reruns the model bench at three corners after the namib run, and
+       the model adds three runs. With the routed logic on the kit's cells the ivdd run took over
+       45 minutes at tt: the 2,200 cell transistors are evaluated at every one of the analog
+       circuit's time points, and the logic alone costs about 1 CPU-minute per simulated us.
      - breaks CI time
-     - The rail bench stops 7 us after RDY (at 30 us if RDY never comes), which shortens the
-       tt and fast runs. The top bench's second run ends 1 us after its throw turns on, and ivdd
-       measures 40 periods from 12 us.
+     - The rail bench stops 7 us after RDY (at 30 us if RDY never comes), which shortens the tt and
+       fast runs. The top bench's second run ends 1 us after its throw turns on. The ivdd row in CI
+       keeps the logic in Icarus, and ``make ivdd-cells`` measures the supply current with the
+       routed logic on the cells outside CI (listed as ivdd_logic).
      - CI wall time in the README.

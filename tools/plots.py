@@ -18,7 +18,7 @@ def read_table(path, names):
     if not os.path.isfile(path):
         raise PlotError("no file " + path)
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     if len(lines) < 3:
         raise PlotError(path + ": fewer than two rows of data")
     header = lines[0]
@@ -365,7 +365,7 @@ def plot_rail(path, columns, figures, note, start=14.5e-6, stop=16.5e-6, enable=
         half = max(8.0, figures["ripple_mv"] + 1.0)
         lower_range = (mean * 1e3 - half, mean * 1e3 + half)
         lower = Panel(painter, (70, 236, 540, 120), ((start - enable) * 1e6, (stop - enable) * 1e6), lower_range)
-        lower.axes("time from EN (us), rail bench window", "VNEG (mV)", y_format="%.0f")
+        lower.axes("time from EN (us), ripple window", "VNEG (mV)", y_format="%.0f")
         lower.hline(mean * 1e3, "#808080")
         lower.curve(time_us, [value * 1e3 for value in rail], COLOURS[0], 1.0)
         lower.text(80, 252, "mean %.4f V, ripple %.2f mV p-p" % (mean, figures["ripple_mv"]))

@@ -63,7 +63,10 @@ Clock tree
 
 With its default buffer list, CTS built the 43-flop tree from clkbuf_16 and bufinv_16 cells. At
 20 MHz that tree is far stronger than needed, and every femtofarad of it counts in the supply
-current. CTS_BUF_LIST now allows only clkbuf_2 and clkbuf_4.
+current. CTS_BUF_LIST now allows only clkbuf_2 and clkbuf_4. The tree builder then still hung two
+bufinv_16 on leaf nets as dummy loads to balance them. A block with 37 ns of setup slack needs no
+balance, so CTS_ARGS repeats the flow's own arguments with ``-dont_use_dummy_load`` added. The tree
+is now one clkbuf_4 at the root and four below it.
 
 The OpenROAD on this machine has no ``-corner`` option on report_worst_slack (``STA-0562``): the
 corners are scenes now, so the read-back uses ``report_checks -scenes``.
@@ -71,25 +74,26 @@ corners are scenes now, so the read-back uses ``report_checks -scenes``.
 Logic on the kit's transistors
 ------------------------------
 
-For the supply-current bench the synthesised netlist (1_2_yosys.v of a synthesis-only run under
-FLOW_VARIANT=synth) is turned into a SPICE subcircuit by tools/cells_spice.tcl. The subcircuit's
-ports are VDD and VSS, then the module's ports in their order, with buses written from the left
-index down (TRIM_4 ... TRIM_0). Each cell's VPWR and VPB go to VDD, VGND and VNB go to VSS. Every
-net gets a 2 fF wire load. Constant pins are refused, because the flow ties them with conb_1 cells.
+For the supply-current bench the routed netlist (6_final.v of a run under FLOW_VARIANT=cells,
+made by ``make cells``) is turned into a SPICE subcircuit by tools/cells_spice.tcl, so the clock
+tree and the hold buffers draw their current from VDD like the rest of the logic. The subcircuit's
+ports are VDD and VSS, then the module's ports in the order given on the command line (the RTL's),
+with buses written from the left index down (TRIM_4 ... TRIM_0). Each cell's VPWR and VPB go to
+VDD, VGND and VNB go to VSS. Every net gets a 2 fF wire load, an estimate in place of the routed
+parasitics. Constant pins are refused, because the flow ties them with conb_1 cells.
 The script also refuses an input pin left open, a net with two drivers or none, two ports joined by
-``assign`` and net names that differ only in case (ngspice ignores case). tests/test_cells_spice.tcl
-covers these cases.
+``assign``, net names that differ only in case (ngspice ignores case) and a port order that does
+not name every port. tests/test_cells_spice.tcl covers these cases.
 
 The flops start from a known state because reset is asynchronous. EN is low for the first
 microsecond and POR_OK is low during the supply ramp, so every flop is cleared or set while the
-supply comes up.
+supply comes up. The ivdd bench prints its figure only if CAL was low at 0.9 us and RDY was high
+when the window starts.
 
 Port order differs between netlists
 -----------------------------------
 
-A trial with the routed netlist (6_final.v, with its clock tree and hold buffers) read 169.6 uA with
-RDY low and PUMP_EN at 0.69 V. OpenROAD's write_verilog lists the ports in its own order (BOOST,
-CAL, CLAMP, CLK, ...), not in the order of the RTL, and the deck connects the subcircuit by
-position, so outputs drove inputs. The supply-current bench therefore takes only the synthesis
-netlist, whose ports keep the RTL order (CLK, EN, SEL, CMP, POR_OK, CAL, DIV_ON, PUMP_EN, CLAMP,
-RDY, BOOST, TRIM, ARM). Check the ``.subckt`` line before a netlist from another writer is used.
+A first trial with the routed netlist read 169.6 uA with RDY low and PUMP_EN at 0.69 V. OpenROAD's
+write_verilog lists the ports in its own order (BOOST, CAL, CLAMP, CLK, ...), not in the order of
+the RTL, and the deck connects the subcircuit by position, so outputs drove inputs. The Makefile
+now passes the RTL's port order to tools/cells_spice.tcl, which checks that it names every port.

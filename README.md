@@ -64,10 +64,11 @@ k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.5 to 
 ## Set-up
 
 ```
-make            # logic for d_cosim, the drawn core, the logic routed on sky130_fd_sc_hd, lock compared
+make            # logic for d_cosim, the drawn core into build/layout, the locked limits compared
 make test       # own tests, signoff run on every configuration, open items
 make plots      # doc/layout_*.png from the drawn core
 make datasheet  # doc/plot_*.png for doc/datasheet.rst, from runs at tt and slow
+make ivdd-cells # supply current with the routed logic on the kit's cells, about an hour at tt
 make diodes     # benches/diodes_*.inc, the kit diodes' series resistance restored
 ```
 
