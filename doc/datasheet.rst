@@ -164,7 +164,8 @@ a throw are never on together. An arm that turns off in regulation dumps its gat
 which dips by about 0.1 V and recovers within about 1 us. The throw follows SEL from the end of the
 hold, while VNEG is still clamped.
 
-Disable. When EN falls, the plate drivers stop within 10 ns, directly from EN, and the logic is
+Disable. When EN falls, the plate drivers stop within 10 ns, directly from EN, and all four
+plates rest at VSS, so a later supply fall cannot kick the flying caps below ground. The logic is
 reset asynchronously. The divider is disconnected from VREF, the clamp pulls VNEG to ground in
 about 0.25 us, and every arm is turned off. A new EN rise repeats the whole sequence, including
 the calibration.
@@ -178,39 +179,43 @@ simulated. "Core partly extracted" means nb_ls and nb_pump from their extracted 
 other block, nb_nov and nb_comp included, from its schematic with wire loads. sign-off's own table
 labels these rows "schematic", because the netlist is not wholly extracted.
 
-The run for every figure below is the clean-clone CI of commit 2ee55bd (``make test``,
-configuration signoff/namib.toml, the bench named in the row).
+The run for every figure below is the clean-clone CI of commit 60e5ece (``make test``,
+configuration signoff/namib.toml, the bench named in the row), except the supply current with the
+logic on the kit's cells, which comes from a development run of benches/ivdd_cells.sp at tt.
 
 .. csv-table:: Specification rows
    :header: "Row", "Limit", "tt", "slow", "fast", "Netlist", "Bench", "Status"
    :widths: 24 12 12 12 12 12 8 8
 
-   "Mean rail after trim (V), over mismatch", "-1.225 to -1.175", "-1.2097 (-1.2102 to -1.2068)", "-1.2069 (-1.2070 to -1.2054)", "-1.2134 (-1.2174 to -1.2067)", "core partly extracted", "rail", "met, see note 1"
-   "Rail error at mid trim code (mV), printed only", "none", "9.46 (0.69 to 32.66)", "5.64 (0.22 to 21.58)", "13.28 (0.89 to 46.13)", "core partly extracted", "rail", "printed"
-   "Start-up, EN to within 5 % with calibration done (us)", "20", "7.16 (7.11 to 7.23)", "10.14 (9.96 to 10.66)", "5.98 (5.96 to 6.01)", "core partly extracted", "rail", "met"
-   "Ripple at 5 uA (mV p-p)", "10", "6.31 (4.74 to 6.88)", "4.32 (3.67 to 6.13)", "8.28 (4.47 to 8.28)", "core partly extracted", "rail", "met, see note 1"
-   "Pump spur at ANT into 50 ohm (dBm)", "-90", "pending", "pending", "pending", "model", "model", "pending"
+   "Mean rail after trim (V), over mismatch", "-1.225 to -1.175", "-1.2101 (-1.2101 to -1.2057)", "-1.2067 (-1.2077 to -1.2040)", "-1.2138 (-1.2153 to -1.2081)", "core partly extracted", "rail", "met, see note 1"
+   "Rail error at mid trim code (mV), printed only", "none", "9.93 (0.27 to 43.38)", "5.62 (1.37 to 37.96)", "13.58 (0.74 to 50.20)", "core partly extracted", "rail", "printed"
+   "Start-up, EN to within 5 % with calibration done (us)", "20", "7.16 (7.08 to 7.23)", "10.04 (9.86 to 10.71)", "5.96 (5.96 to 5.98)", "core partly extracted", "rail", "met"
+   "Ripple at 5 uA (mV p-p)", "10", "6.66 (5.65 to 7.11)", "3.68 (3.22 to 4.56)", "8.41 (5.82 to 10.00)", "core partly extracted", "rail", "met on the nominal runs, see note 1"
+   "Pump spur at ANT into 50 ohm (dBm)", "-90", "-115.3", "-120.4", "-111.5", "model", "model", "met"
    "Insertion loss at 1.9 GHz (dB)", "1.0 at slow", "0.60, not judged", "0.61 (-40 C), 0.80 (85 C)", "0.65, not judged", "schematic", "switch", "met"
    "Isolation at 1.9 GHz (dB)", "20", "44.6", "43.8 (-40 C), 41.8 (85 C)", "43.9", "schematic", "switch", "met"
-   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "26.8", "not judged", "not judged", "core partly extracted", "ivdd", "met, see note 2"
+   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "26.7 (logic not counted); 38.8 with the logic on cells", "not judged", "not judged", "core partly extracted", "ivdd, ivdd_cells", "met, see note 2"
    "H3 at +10 dBm, 0.9 GHz (dBc), stretch", "-50", "-81.2", "-79.3", "-81.4", "schematic", "h3", "met"
    "Isolation at 0.9 GHz (dB), stretch", "30", "51.0", "50.2 (-40 C), 48.2 (85 C)", "50.3", "schematic", "switch", "met"
-   "Calibration done before RDY (ns)", "0 or more", "592", "863", "444", "core partly extracted", "top", "met"
+   "Calibration done before RDY (ns)", "0 or more", "617", "814", "395", "core partly extracted", "top", "met"
    "Plate edges with EN low (count)", "0", "0", "0", "0", "core partly extracted", "top", "met"
-   "Rail while held off (mV)", "10", "14.96", "14.15", "15.70", "core partly extracted", "top", "**unmet**, see note 3"
+   "Rail while held off (mV)", "10", "11.26", "13.11", "8.96", "core partly extracted", "top", "**unmet** at tt and slow, see note 3"
    "Stress on any 1.8 V device, 1 ns or longer (V)", "1.98", "1.80", "1.62", "1.98", "core partly extracted", "top", "met, at the limit at fast"
    "RF stress on any 1.8 V device, raw peak (V)", "1.98", "1.814", "1.661", "1.911", "schematic", "h3", "met"
    "Both arms of a throw on (ns)", "0", "0", "0", "0", "core partly extracted", "top", "met"
-   "Whole circuit, rail error, typical corner (mV)", "25", "14.0", "not judged", "not judged", "core partly extracted", "top", "met"
-   "Whole circuit, rail error, every corner (mV)", "25", "14.0", "11.6", "13.6", "core partly extracted", "top", "met"
-   "Model start-up against transistors (%)", "10", "pending", "pending", "pending", "model", "model", "pending"
-   "Logic self-checking bench (failures)", "0", "pending", "not run", "not run", "logic (Icarus)", "logic", "pending"
-   "Unknown outputs after reset (count)", "0", "pending", "not run", "not run", "logic (Icarus)", "logic", "pending"
-   "Flow routing violations (count)", "0", "pending", "not run", "not run", "flow", "flow", "pending"
-   "Flow antenna violations (count)", "0", "pending", "not run", "not run", "flow", "flow", "pending"
-   "Worst setup slack, slow and fast, 5 % derate (ns)", "0 or more", "pending", "not run", "not run", "flow", "flow", "pending"
-   "Worst hold slack, slow and fast, 5 % derate (ns)", "0 or more", "pending", "not run", "not run", "flow", "flow", "pending"
-   "Derate applied early and late (%)", "5 or more", "pending", "not run", "not run", "flow", "flow", "pending"
+   "Whole circuit, rail error, typical corner (mV)", "25", "13.9", "not judged", "not judged", "core partly extracted", "top", "met"
+   "Whole circuit, rail error, every corner (mV)", "25", "13.9", "9.5", "13.5", "core partly extracted", "top", "met"
+   "Model start-up against transistors (%)", "10", "1.48", "2.33", "0.51", "model and whole circuit", "model", "met"
+   "Logic self-checking bench (failures)", "0", "0", "not run", "not run", "logic (Icarus)", "logic", "met"
+   "Unknown outputs after reset (count)", "0", "0", "not run", "not run", "logic (Icarus)", "logic", "met"
+   "Flow routing violations (count)", "0", "0", "not run", "not run", "flow", "flow", "met"
+   "Flow antenna violations (count)", "0", "0", "not run", "not run", "flow", "flow", "met"
+   "Worst setup slack, slow and fast, 5 % derate (ns)", "0 or more", "37.22", "not run", "not run", "flow", "flow", "met"
+   "Worst hold slack, slow and fast, 5 % derate (ns)", "0 or more", "0.084", "not run", "not run", "flow", "flow", "met"
+   "Derate applied early and late (%)", "5 or more", "5", "not run", "not run", "flow", "flow", "met"
+
+The flow rows are printed under tt, but the flow script times its own slow (ss, 1.60 V, -40 C) and
+fast (ff, 1.95 V, 100 C) Liberty corners and reports the worst of the two.
 
 Notes on the table:
 
@@ -219,10 +224,15 @@ Notes on the table:
    whole-circuit run takes about twice as long. A development rail run at slow with all four cells
    extracted gave a ripple of 11.87 mV, which misses the 10 mV limit (mean -1.2083 V, start-up
    10.57 us). Its cause has not been traced, so the ripple on the fully extracted core is unmet.
-2. The supply current does not include the logic, which runs co-simulated in Icarus until the
-   synthesised netlist can run on the kit's transistor-level cells.
-3. The deep n-wells under the VNEG p-wells couple about 1 % of each supply step into the rail. The
-   supply fall of the second top run pulls VNEG to about -15 mV while the IP is held off.
+   One fast mismatch sample reached 10.00 mV of ripple on the partly extracted core, at the limit.
+2. In CI the logic runs co-simulated in Icarus and its current is not counted (26.7 uA). With the
+   routed logic on the kit's transistor-level cells (``make ivdd-cells``, 43 minutes at tt) the
+   supply current is 38.8 uA, so the logic draws about 12 uA, well over its 2 uA share of the
+   budget. The clock tree and flops toggle on every edge, and clock gating in regulation is not
+   done yet.
+3. On the first supply ramp VNEG rises by up to 13 mV before the thick-oxide clamp conducts,
+   because the deep n-wells under the VNEG p-wells couple the ramp into the rail. A supply fall
+   with EN low no longer pulls VNEG down, since the plates now rest at VSS.
 
 The drawn cells are also judged alone, extracted, in their own configurations of the same CI run.
 
@@ -232,7 +242,7 @@ The drawn cells are also judged alone, extracted, in their own configurations of
 
    "nb_ls", "Level-shifter delay (ns)", "50", "7.43", "7.53", "7.21", "met"
    "nb_pump", "Pump k at -1.14 V (uA/V)", "30 at slow", "not judged", "32.8", "not judged", "met"
-   "nb_nov", "Last plate edge after EN falls (ns)", "10", "3.48", "5.98", "2.48", "met"
+   "nb_nov", "Last plate edge after EN falls (ns)", "10", "2.63", "3.83", "2.03", "met"
    "nb_comp", "Trim LSB (mV)", "2.0", "2.21", "1.44", "2.99", "**unmet** at tt and fast"
 
 Waveforms

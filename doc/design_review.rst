@@ -307,8 +307,8 @@ figures are from the schematic unless a row says extracted, and CI figures are f
        shifters' and clamp's deep n-wells to VSS was tried on the schematic only: it took the first
        ramp at fast from 9.72 to 7.24 mV, but the drawn shifter keeps its pull-up PMOS in the same
        deep n-well, so it was not carried into the layout. The first ramp at tt stays above 10 mV.
-     - top.rail_off_mv: 11.26 mV at tt and 8.96 mV at fast in development runs of the top bench;
-       CI figures in signoff/pending.
+     - top.rail_off_mv in CI: 11.26, 13.11 and 8.96 mV at tt, slow and fast (was 14.96, 14.15 and
+       15.70), listed in signoff/pending.
    * - D13
      - At fast the supply pin rose 0.1 mV above 1.98 V for about 3 ns when the arms turned on,
        with about 60 uA flowing back into the supply (development run of the landed top bench).
@@ -442,12 +442,25 @@ namib_ctrl in Icarus and by reading the flow's reports. No whole-circuit run was
      - flow.* in CI; make ivdd-cells.
    * - M7
      - CI time. The model fault reruns the model bench at three corners after the namib run, and
-       the model adds three runs. With the routed logic on the kit's cells the ivdd run took over
-       45 minutes at tt: the 2,200 cell transistors are evaluated at every one of the analog
+       the model adds three runs. With the routed logic on the kit's cells the ivdd run took 43
+       minutes at tt: the 2,200 cell transistors are evaluated at every one of the analog
        circuit's time points, and the logic alone costs about 1 CPU-minute per simulated us.
      - breaks CI time
      - The rail bench stops 7 us after RDY (at 30 us if RDY never comes), which shortens the tt and
        fast runs. The top bench's second run ends 1 us after its throw turns on. The ivdd row in CI
        keeps the logic in Icarus, and ``make ivdd-cells`` measures the supply current with the
-       routed logic on the cells outside CI (listed as ivdd_logic).
-     - CI wall time in the README.
+       routed logic on the cells outside CI (listed as ivdd_logic). CI still took 67 minutes:
+       the top bench starts 26 minutes into the namib run, after the rail, model and switch runs,
+       and the model fault's three runs add 10 minutes at the end. Not fixed: a model fault that
+       does not lengthen the start-up, and a speed-up capacitor on the divider so that the rail
+       bench need not wait 3 us after RDY.
+     - make test on a clean clone: 67 minutes, listed as ci_time.
+   * - M8
+     - With the routed logic on the kit's cells the supply current is 38.79 uA at tt against 40 uA
+       (development run of benches/ivdd_cells.sp, the deck of make ivdd-cells). The logic draws
+       about 12 uA of it against the plan's 2 uA: the clock tree and 42 flops toggle on every
+       20 MHz edge, although in regulation only the loop's decisions change anything.
+     - leaves 3 % of ivdd
+     - Not fixed yet. Gating the clock of the hold, search and throw registers in regulation (a
+       sky130_fd_sc_hd__dlclkp cell from the flow) would remove most of it.
+     - make ivdd-cells: 38.79 uA at tt (met, listed as ivdd_logic).

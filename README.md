@@ -32,34 +32,47 @@ clamp, POR and on-level stay schematic.
 
 ## Results
 
-The table comes from the last `make test` on a clean clone (signoff/namib.toml). The whole-circuit
-figures were simulated with nb_ls and nb_pump extracted from their layouts and every other block as
-its schematic with wire loads. nb_nov and nb_comp are drawn too, but
-the rows simulate their schematics (see signoff/pending, namib_schematic_cells). The rail figures
-span the nominal run and six fixed-seed mismatch samples at each corner. Rows that are not met stand
-in signoff/pending with their reasons.
+The table comes from the last `make test` on a clean clone (signoff/namib.toml, commit 60e5ece).
+The whole-circuit figures were simulated with nb_ls and nb_pump extracted from their layouts and
+every other block as its schematic with wire loads. nb_nov and nb_comp are drawn too, but the rows
+simulate their schematics (see signoff/pending, namib_schematic_cells). The rail figures span the
+nominal run and six fixed-seed mismatch samples at each corner; signoff judges the mean rail over
+all seven and the other rail rows on the nominal run. The model, logic and flow figures come from
+command benches in the same run. Rows that are not met stand in signoff/pending with their reasons.
 
 | figure | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| mean rail after trim (V), 7 runs a corner | -1.225 to -1.175 | -1.2102 to -1.2068 | -1.2070 to -1.2054 | -1.2174 to -1.2067 | nb_ls, nb_pump extracted |
-| pre-trim rail error (mV), printed only | none | 0.7 to 32.7 | 0.2 to 21.6 | 0.9 to 46.1 | nb_ls, nb_pump extracted |
-| start-up, EN to within 5 % with calibration done (us) | 20 | 7.11 to 7.23 | 9.96 to 10.66 | 5.96 to 6.01 | nb_ls, nb_pump extracted |
-| ripple at 5 uA (mV p-p) | 10 | 4.74 to 6.88 | 3.67 to 6.13 | 4.47 to 8.28 | nb_ls, nb_pump extracted |
-| supply current in regulation (uA) | 40 | 26.8 | - | - | nb_ls, nb_pump extracted; logic not counted |
+| mean rail after trim (V), 7 runs a corner | -1.225 to -1.175 | -1.2101 to -1.2057 | -1.2077 to -1.2040 | -1.2153 to -1.2081 | nb_ls, nb_pump extracted |
+| pre-trim rail error (mV), printed only | none | 0.3 to 43.4 | 1.4 to 38.0 | 0.7 to 50.2 | nb_ls, nb_pump extracted |
+| start-up, EN to within 5 % with calibration done (us) | 20 | 7.16 (7.08 to 7.23) | 10.04 (9.86 to 10.71) | 5.96 (5.96 to 5.98) | nb_ls, nb_pump extracted |
+| ripple at 5 uA (mV p-p), nominal (samples) | 10 | 6.66 (5.65 to 7.11) | 3.68 (3.22 to 4.56) | 8.41 (5.82 to 10.00) | nb_ls, nb_pump extracted |
+| pump spur at ANT into 50 ohm (dBm) | -90 | -115.3 | -120.4 | -111.5 | model |
+| model start-up against transistors (%) | 10 | 1.48 | 2.33 | 0.51 | model and whole circuit |
+| supply current in regulation (uA) | 40 | 26.7 | - | - | nb_ls, nb_pump extracted; logic in Icarus, not counted |
+| supply current with the logic on the kit's cells (uA), make ivdd-cells | 40 | 38.8 | - | - | development run, routed logic on sc_hd transistors |
 | IL at 1.9 GHz (dB) | 1.0 at slow | 0.60 | 0.61 (-40 C), 0.80 (85 C) | 0.65 | schematic |
 | isolation at 1.9 GHz (dB) | 20 | 44.6 | 43.8 (-40 C), 41.8 (85 C) | 43.9 | schematic |
 | isolation at 0.9 GHz (dB), stretch | 30 | 51.0 | 50.2 | 50.3 | schematic |
 | H3 at +10 dBm, 0.9 GHz (dBc), stretch | -50 | -81.2 | -79.3 | -81.4 | schematic |
 | RF stress, raw peak (V) | 1.98 | 1.814 | 1.661 | 1.911 | schematic |
-| whole circuit, rail error (mV) | 25 | 14.0 | 11.6 | 13.6 | nb_ls, nb_pump extracted |
-| calibration before RDY (ns) | 0 or more | 592 | 863 | 444 | nb_ls, nb_pump extracted |
+| whole circuit, rail error (mV) | 25 | 13.9 | 9.5 | 13.5 | nb_ls, nb_pump extracted |
+| calibration before RDY (ns) | 0 or more | 617 | 814 | 395 | nb_ls, nb_pump extracted |
 | plate edges with EN low | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
-| rail while held off (mV) | 10 | 14.96 | 14.15 | 15.70 | nb_ls, nb_pump extracted; pending |
+| rail while held off (mV) | 10 | 11.26 | 13.11 | 8.96 | nb_ls, nb_pump extracted; pending |
 | stress over 1 ns (V) | 1.98 | 1.80 | 1.62 | 1.98 | nb_ls, nb_pump extracted |
 | both arms of a throw on (ns) | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | - | - | Icarus, logic inside the model |
+| flow: routing and antenna violations | 0, 0 | 0, 0 | - | - | OpenROAD, sky130_fd_sc_hd |
+| flow: worst setup and hold slack over slow and fast, 5 % derate (ns) | 0 or more | 37.22, 0.084 | - | - | OpenROAD, sky130_fd_sc_hd |
+
+The ripple of one fast mismatch sample reached 10.00 mV, at the limit, which leaves no margin there.
+The supply current with the logic on the kit's cells (38.8 uA) comes from a development run of the
+deck of `make ivdd-cells` (benches/ivdd_cells.sp) at tt, not from CI, and the logic draws about
+12 uA of it (signoff/pending, ivdd_logic).
 
 The drawn cells' own rows come from their configurations in the same run: nb_ls delay 7.2 to 7.5 ns (limit 50 ns), nb_pump
-k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.5 to 6.0 ns (limit 10 ns), nb_comp LSB 2.21, 1.44 and 2.99 mV at tt, slow and fast (limit 2.0 mV, missed at tt and fast), all extracted.
+k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.0 to 3.8 ns (limit 10 ns), nb_comp LSB 2.21, 1.44 and 2.99 mV at tt, slow and fast (limit 2.0 mV, missed at tt and fast), all extracted.
+The datasheet (doc/datasheet.rst) gives the same figures with the runs that made them.
 
 ## Set-up
 
@@ -82,7 +95,7 @@ Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on PATH.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/namib.toml | models | every locked row, on the whole circuit with the drawn cells extracted (nb_comp as schematic, see signoff/pending) |
+| signoff/namib.toml | models | every locked row: the whole circuit with nb_ls and nb_pump extracted (nb_nov and nb_comp as schematics, see signoff/pending), the model bench, the logic's testbench and the flow as command benches, and the planted model and logic faults |
 | signoff/cases.toml | models | own rows for cases of the design review, on single blocks' schematics, and the planted circuit fault |
 | signoff/blocks.toml | models | the remaining block benches, main figures printed |
 | signoff/nb_ls.toml, nb_pump.toml, nb_nov.toml, nb_comp.toml | analog | each drawn cell: DRC, LVS, extraction and one row on the cell alone; nb_ls carries the planted layout fault |
@@ -103,22 +116,28 @@ Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on PATH.
 ## CPU time
 
 Each bench run is one ngspice process on one thread, and signoff runs at most eight at a time. The
-times below are the wall time of the run folders in the last `make test`, on an 8-core machine
-where the other configurations ran alongside.
+times below are the wall time of the runs in the last `make test`, on an 8-core machine where the
+other configurations ran alongside.
 
 | bench | simulated | wall time a run |
 |---|---|---|
-| top | 56 us, three start-ups and two power-ups | about 30 minutes |
-| rail | 18.5 us, 21 runs | about 10 minutes |
-| ivdd | 14 us, tt only | 463 s |
-| h3 | 8.9 ns at 0.9 GHz | 5 s |
-| switch | operating point and AC | about 1 s a temperature |
-| blk_pump_start, blk_comp (signoff/cases.toml) | | 79 s at slow, 83 s at fast |
+| top | 49.5 us, two start-ups and two supply ramps | about 27 minutes |
+| rail | to 7 us after RDY (14.4 to 18.9 us), 21 runs | about 9 to 12 minutes |
+| model | block runs, the whole circuit's start-up to 1.5 us after the band, 2 ms of the model in Icarus | about 5 to 8 minutes |
+| ivdd | 14 us, tt only, logic in Icarus | about 8 minutes |
+| flow | the stock OpenROAD flow on two threads, then the slack at each corner | about 1.5 minutes |
+| logic | Icarus, testbench and reset test | under 1 second |
+| h3, switch | transient at 0.9 GHz, operating point and AC | seconds |
+| ivdd_cells (make ivdd-cells, not in CI) | 14 us, tt, routed logic on the kit's cells | 43 minutes |
 
-signoff starts the rail runs before the top runs, so the top bench, the longest, ends the run: the
-namib configuration took 3430 s.
+signoff runs the mismatch samples and the rail, model and switch runs before the top runs, so the top
+bench started 26 minutes into the namib run and ended it, and the two planted faults of namib then
+took another 10 minutes (the model fault reruns the model bench at three corners).
 
-The last `make test` on a clean clone with an empty HOME took 60 minutes (00:30:37 to 01:30:24 on the clock) of wall time and ended with
-"30 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls, nb_nov and nb_pump, and SIGNOFF OPEN for
-cases, namib and nb_comp with every failing row listed in signoff/pending. That is at the 60-minute
-limit and twice the 30-minute aim.
+The last `make test` on a clean clone with an empty HOME took 67 minutes (04:42:24 to 05:49:29 on
+the clock) and ended with "110 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls, nb_nov and
+nb_pump, and SIGNOFF OPEN for cases, namib and nb_comp with every failing row listed in
+signoff/pending. That is over the 60-minute limit and more than twice the 30-minute aim. The
+fixes not yet made are a cheaper model fault (one that does not lengthen the start-up) and a rail
+bench that does not wait 3 us after RDY for the divider's tap to catch up (a capacitor across the
+divider's upper resistor would remove that lag).
