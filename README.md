@@ -30,6 +30,12 @@ The pump, the comparator, the level shifter and nb_nov are drawn in Magic Tcl fr
 generators (layout/, plots in doc/layout_*.png made by `make plots`). The switch, divider, reservoir,
 clamp, POR and on-level stay schematic.
 
+The real-number model (rtl/namib_model.sv) wraps the real namib_ctrl in the generator's equations,
+with its parameters taken from block runs at each corner by benches/model.tcl, and carries the 2 ms
+rail spectrum for the spur at ANT. The logic has a self-checking Icarus testbench around the model
+(benches/logic_tb.sv) and a reset test, and goes through the stock OpenROAD flow on sky130_fd_sc_hd
+(flow/). The datasheet is doc/datasheet.rst, and the design review is doc/design_review.rst.
+
 ## Results
 
 The table comes from the last `make test` on a clean clone (signoff/namib.toml, commit 60e5ece).
