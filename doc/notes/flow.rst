@@ -97,3 +97,13 @@ A first trial with the routed netlist read 169.6 uA with RDY low and PUMP_EN at 
 write_verilog lists the ports in its own order (BOOST, CAL, CLAMP, CLK, ...), not in the order of
 the RTL, and the deck connects the subcircuit by position, so outputs drove inputs. The Makefile
 now passes the RTL's port order to tools/cells_spice.tcl, which checks that it names every port.
+
+Cost of the logic on the cells
+------------------------------
+
+With the routed logic on the kit's cells the ivdd run at tt took 43 minutes, against about 8 with
+the logic in Icarus. The 2,200 cell transistors are evaluated at every time point of the analog
+circuit. The logic alone cost 285 s for 5 us (1,219 accepted time points and 7,227 Newton
+iterations in its first 1.5 us, development run). So CI keeps the logic in Icarus in the ivdd
+row, and ``make ivdd-cells`` runs benches/ivdd_cells.sp outside CI. That run gave 38.79 uA, about
+12 uA above the Icarus deck, so the logic draws far more than its 2 uA share.

@@ -128,3 +128,18 @@ The first build of the testbench stopped on four Icarus 13 limits, each fixed in
 * A ``case`` on a string argument inside a function made vvp print an operand width error on every
   call (over 200 000 lines). The waits now select the watched signal with an enum.
 * Unpacked array parameters are not supported ("sorry"), so the offsets come from a function.
+
+Checks added after review
+-------------------------
+
+A namib_ctrl that dropped PUMP_EN or DIV_ON once RDY was high passed the first bench, because VNEG
+was checked only once, 1.5 us after RDY. The model's rail drifted to -0.89 V with failures = 0. The
+bench now checks on every period with RDY, EN and POR_OK high that PUMP_EN and DIV_ON are high,
+CLAMP is low and VNEG is within 5 % of -1.20 V, and both mutations give 11 failures. At RDY it
+checks that the logic's clock edge saw CMP low and that VNEG is in band. Once the loop has run
+eight periods, RDY must follow the first edge that sees CMP low. An RDY timer of 40 or 100 periods
+is caught, and one of 63 periods is not, because with the tt parameters it lands on the same edge
+as the first skipped decision. The 3-vote majority of the search is not exercised either, since the
+model's comparator noise (0.1 mV rms) is far below the 1.5 mV LSB. Both stand in signoff/pending
+(logic_vote). These figures come from development runs of benches/logic.tcl on mutated copies of
+rtl/namib_ctrl.sv.

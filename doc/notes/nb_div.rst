@@ -70,3 +70,13 @@ and over the 0.5 mV budget (blk_div, slow). Doubling the width brought it to 0.3
 A 1 um off switch let the top node float under the comparator's kick during the trim search, so TAP
 and INN parted by several mV at each decision and the search settled 3 to 4 codes off. The off
 switch now matches the on switch (blk_comp_drift, fast, and blk_div, tt).
+
+Tap lag at the end of the boost
+-------------------------------
+
+The tap of the 1.8 Mohm divider lags VNEG while the boost pump ramps the rail at about 0.2 V/us, so
+the loop stops pumping late and the rail overshoots by about 25 mV at RDY. The 5 uA load then takes
+about 3 us to bring it back (development run of the rail bench at tt, VNEG -1.234 V at RDY and
+-1.210 V 3 us later). The rail bench therefore starts its window 2.95 us after RDY. A capacitor
+across the upper resistor, sized so that the capacitive and resistive ratios match, would make the
+tap follow VNEG at once and let the window start sooner. It is not fitted yet.
