@@ -56,18 +56,20 @@ plots: layout
 	klayout -zz -r tools/layout_png.py -rd gds_dir=build/layout -rd png_dir=doc \
 	    -rd cells="$(DRAWN)"
 
+# Every configuration in signoff/ runs in CI, so the extra runs below use configurations written
+# under build/ from namib.toml's header, without its benches and faults: $(call bench_config,NAME,FILE)
+bench_config = awk '/^\[\[(bench|fault)\]\]/ {exit} {sub(/^name = "namib"$$/, "name = \"$(1)\""); print}' \
+    signoff/namib.toml > $(2)
+
 # datasheet plots, committed
 SHEET := build/datasheet
 SHEET_RAIL := build/signoff/datasheet.sim.plot_rail/spec/plot_rail/tt
 SHEET_SWITCH := build/signoff/datasheet.sim.plot_switch/spec/plot_switch
 SHEET_SPUR := build/signoff/namib.sim.model/spec/model/tt/spur_spectrum.txt
 
-# Every configuration in signoff/ runs in CI, so this one is written under build/ from namib.toml
-# without its benches and faults.
 datasheet: all plots
 	@mkdir -p $(SHEET)
-	awk '/^\[\[(bench|fault)\]\]/ {exit} {sub(/^name = "namib"$$/, "name = \"datasheet\""); print}' \
-	    signoff/namib.toml > $(SHEET)/plots.toml
+	$(call bench_config,datasheet,$(SHEET)/plots.toml)
 	printf '\n[[bench]]\nname = "plot_rail"\ndeck = "benches/plot_rail.sp"\nminutes = 30\n' >> $(SHEET)/plots.toml
 	printf '\n[[bench]]\nname = "plot_switch"\ndeck = "benches/plot_switch.sp"\n' >> $(SHEET)/plots.toml
 	$(SIGNOFF) sim $(SHEET)/plots.toml plot_rail --corner tt
@@ -86,8 +88,7 @@ datasheet: all plots
 IVDD_CELLS := build/ivdd_cells
 ivdd-cells: all cells
 	@mkdir -p $(IVDD_CELLS)
-	awk '/^\[\[(bench|fault)\]\]/ {exit} {sub(/^name = "namib"$$/, "name = \"ivdd_cells\""); print}' \
-	    signoff/namib.toml > $(IVDD_CELLS)/ivdd.toml
+	$(call bench_config,ivdd_cells,$(IVDD_CELLS)/ivdd.toml)
 	printf '\n[[bench]]\nname = "ivdd_cells"\ndeck = "benches/ivdd_cells.sp"\nminutes = 120\n' >> $(IVDD_CELLS)/ivdd.toml
 	$(SIGNOFF) sim $(IVDD_CELLS)/ivdd.toml ivdd_cells --corner tt
 
