@@ -141,7 +141,7 @@ bench started 26 minutes into the namib run and ended it, and the two planted fa
 took another 10 minutes (the model fault reruns the model bench at three corners).
 
 The last `make test` on a clean clone with an empty HOME took 67 minutes (04:42:24 to 05:49:29 on
-the clock) and ended with "110 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls, nb_nov and
+the clock) and ended with "110 passed, 0 failed" (a second run on 20fca78 took 73 minutes, 05:58:36 to 07:11:35, with the same result): SIGNOFF PASS for blocks, nb_ls, nb_nov and
 nb_pump, and SIGNOFF OPEN for cases, namib and nb_comp with every failing row listed in
 signoff/pending. That is over the 60-minute limit and more than twice the 30-minute aim. The
 fixes not yet made are a cheaper model fault (one that does not lengthen the start-up) and a rail
