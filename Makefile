@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/rtl/namib_ctrl build/rtl/bench_ctrl
 
-.PHONY: all logic layout cells plots datasheet ivdd-cells lock sim test diodes
+.PHONY: all logic layout merged cells plots datasheet ivdd-cells lock sim test diodes
 
-all: logic layout lock
+all: logic layout merged lock
 
 logic: $(LOGIC)
 
@@ -50,6 +50,18 @@ build/layout/core.stamp: layout/core.tcl $(wildcard layout/nb_*.tcl)
 	    [ -s build/layout/$$cell.mag ] || { echo "layout: $$cell was not drawn"; exit 1; }; \
 	done
 	@touch $@
+
+# Extracted cells with their fingers merged, which every whole-circuit row simulates (the cells'
+# extracted keys in signoff/namib.toml). signoff extract runs the layout-to-schematic match first.
+MERGED := $(foreach cell,$(DRAWN),build/merged/$(cell).spice)
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/core.stamp tools/merge_fingers.tcl ip/%.sp
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { tail -n 20 build/merged/$*.log; exit 1; }
+	tclsh tools/merge_fingers.tcl build/extracted/$*.spice > $@.part
+	mv $@.part $@
 
 # layout plots for the docs, committed
 plots: layout

@@ -3,8 +3,9 @@ Namib-Bias model: nb_comp trip point, trim LSB, CAL shift, decision delay and in
 .param din=0 dstep=0 b4=1 b3=0 b2=0 b1=0 b0=0 bcal=0 strobe_high=0
 
 vdd vdd 0 {vdd}
-* 6 ns strobe, about what the schematic nb_nov gives
-vstb strobe 0 pulse({strobe_high*vdd} {vdd} 5n 0.3n 0.3n 6n 25n)
+* strobe as wide as the drawn nb_nov makes it at the corner's supply (as in blk_comp_lsb)
+.param strobe_width={vdd < 1.7 ? 13.5n : (vdd > 1.9 ? 7.2n : 9.6n)}
+vstb strobe 0 pulse({strobe_high*vdd} {vdd} 5n 0.3n 0.3n {strobe_width} 25n)
 
 * inputs behind 1 ohm, with the divider's 3 pF at each
 vinp inp_src 0 pulse({din} {din+dstep} 20n 0.1n 0.1n 24.9n 50n) ac 1

@@ -1,0 +1,6 @@
+* test cell that is not flat
+.subckt cell A Y VSS
+.subckt inner A Y VSS
+X0 y a VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
+.ends inner
+.ends cell

@@ -1,0 +1,3 @@
+* test cell cut short
+.subckt cell A Y VSS
+X0 y a VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.15
