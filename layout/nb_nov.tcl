@@ -31,8 +31,22 @@ set nb_nov_devices {
     xx4n  nfet_01v8 0.42 0.15 xc     ckd     VSS
     xs1p  pfet_01v8 2    0.15 STROBE strb    VDD
     xs1n  nfet_01v8 1    0.15 STROBE strb    VSS
-    xs2p  pfet_01v8 0.42 0.15 st     strb    VDD
-    xs2n  nfet_01v8 0.42 0.15 st     strb    VSS
+    xu1sp pfet_01v8 0.42 1.5  u1sp   VSS     VDD
+    xu1p  pfet_01v8 0.42 0.15 ckub   rt      u1sp
+    xu1n  nfet_01v8 0.42 0.15 ckub   rt      u1sn
+    xu1sn nfet_01v8 0.42 8    u1sn   VDD     VSS
+    xu2p  pfet_01v8 0.42 0.15 cku    ckub    VDD
+    xu2n  nfet_01v8 0.42 0.15 cku    ckub    VSS
+    xw1p  pfet_01v8 0.42 0.15 wa     ck      VDD
+    xw2p  pfet_01v8 0.42 0.15 wa     ckub    VDD
+    xw3p  pfet_01v8 0.42 0.15 fcb    ckb     wa
+    xw4p  pfet_01v8 0.42 0.15 fcb    cku     wa
+    xw1n  nfet_01v8 0.42 0.15 fcb    ck      wb
+    xw2n  nfet_01v8 0.42 0.15 wb     ckub    VSS
+    xw3n  nfet_01v8 0.42 0.15 fcb    ckb     wc
+    xw4n  nfet_01v8 0.42 0.15 wc     cku     VSS
+    xs2p  pfet_01v8 0.42 0.15 fc     fcb     VDD
+    xs2n  nfet_01v8 0.42 0.15 fc     fcb     VSS
     xt1p  pfet_01v8 0.42 0.15 tn     CMP     VDD
     xt2p  pfet_01v8 0.42 0.15 tn     PUMP_EN VDD
     xt3p  pfet_01v8 0.42 0.15 tn     EN      VDD
@@ -51,26 +65,26 @@ set nb_nov_devices {
     xm1p  pfet_01v8 0.42 0.15 d      t       q
     xm2n  nfet_01v8 0.42 0.15 d      t       qb
     xm2p  pfet_01v8 0.42 0.15 d      tn      qb
-    xl1n  nfet_01v8 0.42 0.15 m      st      d
-    xl1p  pfet_01v8 0.42 0.15 m      strb    d
+    xl1n  nfet_01v8 0.42 0.15 m      fc      d
+    xl1p  pfet_01v8 0.42 0.15 m      fcb     d
     xl2p  pfet_01v8 0.42 0.15 mb     m       VDD
     xl2q  pfet_01v8 0.42 0.15 mb     EN      VDD
     xl2n  nfet_01v8 0.84 0.15 mb     EN      l2x
     xl2o  nfet_01v8 0.84 0.15 l2x    m       VSS
     xl3p  pfet_01v8 0.42 0.15 mf     mb      VDD
     xl3n  nfet_01v8 0.42 0.15 mf     mb      VSS
-    xl4n  nfet_01v8 0.42 0.15 m      strb    mf
-    xl4p  pfet_01v8 0.42 0.15 m      st      mf
-    xl5n  nfet_01v8 0.42 0.15 qb     strb    mb
-    xl5p  pfet_01v8 0.42 0.15 qb     st      mb
+    xl4n  nfet_01v8 0.42 0.15 m      fcb     mf
+    xl4p  pfet_01v8 0.42 0.15 m      fc      mf
+    xl5n  nfet_01v8 0.42 0.15 qb     fcb     mb
+    xl5p  pfet_01v8 0.42 0.15 qb     fc      mb
     xl6p  pfet_01v8 0.84 0.15 l6x    enb     VDD
     xl6q  pfet_01v8 0.84 0.15 q      qb      l6x
     xl6n  nfet_01v8 0.42 0.15 q      qb      VSS
     xl6o  nfet_01v8 0.42 0.15 q      enb     VSS
     xl7p  pfet_01v8 0.42 0.15 qf     q       VDD
     xl7n  nfet_01v8 0.42 0.15 qf     q       VSS
-    xl8n  nfet_01v8 0.42 0.15 qb     st      qf
-    xl8p  pfet_01v8 0.42 0.15 qb     strb    qf
+    xl8n  nfet_01v8 0.42 0.15 qb     fc      qf
+    xl8p  pfet_01v8 0.42 0.15 qb     fcb     qf
     xa1p  pfet_01v8 0.84 0.15 p1g    q       VDD
     xa2p  pfet_01v8 0.84 0.15 p1g    n1i     VDD
     xa1n  nfet_01v8 0.84 0.15 p1g    n1i     a1x
@@ -170,7 +184,8 @@ set nb_nov_strips {
     {{xm1n xm2p} {xm2n xm1p} {xl1n xl4p} {xl4n xl1p} {xl2o xl2p} {xl2n xl2q}
      {xl3n xl3p} {xl5n xl8p} {xl8n xl5p} {xl6o xl6p} {xl6n xl6q} {xl7n xl7p}
      {xg1n xg1p} {xg2n xg2p} {xg3n xg3p} {xh1n xh5p} {xh5n xh1p} {xh2n xh2p}
-     {xh3n xh3p} {xh4n xh4p}}
+     {xh3n xh3p} {xh4n xh4p} {xu1n xu1p} {xu2n xu2p} {xw2n xw2p} {- xu1sp} {xu1sn -}
+     {xw4n xw4p} {xw1n xw1p} {xw3n xw3p}}
     {{xa2n xa1p} {xa1n xa2p} {xa3n xa3p} {xa4n xa4p} {xa5n xa5p} {xa6n xa6p}
      {- xa7p} {- xa7q} {xa7n -} {xk1n xk2p} {xk2n xk1p} {xb2n xb1p} {xb1n xb2p} {xb3n xb3p} {xb4n xb4p}
      {xb5n xb5p} {xb6n xb6p} {- xb7p} {- xb7q} {xb7n -}}
@@ -316,7 +331,7 @@ proc draw_nb_nov {} {
         lappend segment [expr {0.74 + 0.83 * $k}]
     }
     set res_tie [expr {([lindex $segment 3] + [lindex $segment 4]) / 2.0}]
-    dict lappend pins 0 [list ck [lindex $segment 0]] [list VSS $res_tie]
+    dict lappend pins 0 [list ck [lindex $segment 0]] [list VSS $res_tie] [list rt [expr {[lindex $segment 4] + 0.05}]]
 
     # every pin x of a net, per channel
     set net_x [dict create]
@@ -474,7 +489,7 @@ proc draw_nb_nov {} {
         }
     }
 
-    # delay line, 8 segments of 72.5 um in series
+    # delay line, 8 segments of 72.5 um in series, tapped half way
     # Few long segments keep the head and jumper capacitance off the line.
     load $top
     set llx 0
@@ -492,9 +507,12 @@ proc draw_nb_nov {} {
             draw_rect metal1 $left [expr {$bottom(0) + 1.1}] $right [expr {$bottom(0) + 2.2}]
         }
     }
-    set x [lindex $segment 0]
-    nb_nov_drop $x 0.25 [expr {$bottom(0) + 1.0}] [expr {$track_y(0,ck) - 0.1}]
-    draw_via1 $x $track_y(0,ck)
+    # The tap leaves its joint a little to the right, clear of the ring tie.
+    foreach net {ck rt} k {0 4} shift {0 0.05} {
+        set x [expr {[lindex $segment $k] + $shift}]
+        nb_nov_drop $x 0.23 [expr {$bottom(0) + 1.0}] [expr {$track_y(0,$net) - 0.1}]
+        draw_via1 $x $track_y(0,$net)
+    }
     set x [lindex $segment end]
     nb_nov_drop $x 0.25 [expr {$bottom(0) + 1.0}] [expr {$receiver_y + 0.15}]
     draw_rect metal1 [expr {$x - 0.125}] [expr {$receiver_y - 0.15}] $receiver_x [expr {$receiver_y + 0.15}]
