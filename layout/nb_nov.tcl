@@ -37,24 +37,24 @@ set nb_nov_devices {
     xu1sn nfet_01v8 0.42 8    u1sn   VDD     VSS
     xu2p  pfet_01v8 0.42 0.15 cku    ckub    VDD
     xu2n  nfet_01v8 0.42 0.15 cku    ckub    VSS
-    xw1p  pfet_01v8 0.42 0.15 wa     ck      VDD
-    xw2p  pfet_01v8 0.42 0.15 wa     ckub    VDD
-    xw3p  pfet_01v8 0.42 0.15 fcb    ckb     wa
-    xw4p  pfet_01v8 0.42 0.15 fcb    cku     wa
+    xw1p  pfet_01v8 0.84 0.15 wa     ck      VDD
+    xw2p  pfet_01v8 0.84 0.15 wa     ckub    VDD
+    xw3p  pfet_01v8 0.84 0.15 fcb    ckb     wa
+    xw4p  pfet_01v8 0.84 0.15 fcb    cku     wa
     xw1n  nfet_01v8 0.42 0.15 fcb    ck      wb
     xw2n  nfet_01v8 0.42 0.15 wb     ckub    VSS
     xw3n  nfet_01v8 0.42 0.15 fcb    ckb     wc
     xw4n  nfet_01v8 0.42 0.15 wc     cku     VSS
-    xs2p  pfet_01v8 0.42 0.15 fc     fcb     VDD
-    xs2n  nfet_01v8 0.42 0.15 fc     fcb     VSS
-    xt1p  pfet_01v8 0.42 0.15 tn     CMP     VDD
-    xt2p  pfet_01v8 0.42 0.15 tn     PUMP_EN VDD
-    xt3p  pfet_01v8 0.42 0.15 tn     EN      VDD
-    xt1n  nfet_01v8 0.42 0.15 tn     CMP     ta
-    xt2n  nfet_01v8 0.42 0.15 ta     PUMP_EN tb
-    xt3n  nfet_01v8 0.42 0.15 tb     EN      VSS
-    xt4p  pfet_01v8 0.42 0.15 t      tn      VDD
-    xt4n  nfet_01v8 0.42 0.15 t      tn      VSS
+    xs2p  pfet_01v8 0.84 0.15 fc     fcb     VDD
+    xs2n  nfet_01v8 0.84 0.15 fc     fcb     VSS
+    xt1p  pfet_01v8 0.84 0.15 tn     CMP     VDD
+    xt2p  pfet_01v8 0.84 0.15 tn     PUMP_EN VDD
+    xt3p  pfet_01v8 0.84 0.15 tn     EN      VDD
+    xt1n  nfet_01v8 1.26 0.15 tn     CMP     ta
+    xt2n  nfet_01v8 1.26 0.15 ta     PUMP_EN tb
+    xt3n  nfet_01v8 1.26 0.15 tb     EN      VSS
+    xt4p  pfet_01v8 1.26 0.15 t      tn      VDD
+    xt4n  nfet_01v8 0.84 0.15 t      tn      VSS
     xe1p  pfet_01v8 0.42 0.15 enb    EN      VDD
     xe1n  nfet_01v8 0.42 0.15 enb    EN      VSS
     xe2p  pfet_01v8 0.42 0.15 pe     EN      VDD
@@ -178,14 +178,14 @@ set nb_nov_devices {
 # there widens the strobe: the receiver, xd2 and the AOI input it drives sit
 # side by side.
 set nb_nov_strips {
-    {{xd1n xd1p} {xd2n xd2p} {xx2n xx2p} {- xd1sp} {xd1sn -} {xx4n xx4p}
+    {{xd1n xd1p} {xd2n xd2p} {xx2n xx2p} {- xd1sp} {xd1sn -} {xu1n xu1p} {xu2n xu2p}
+     {xw2n xw2p} {- xu1sp} {xu1sn -} {xx4n xx4p}
      {xx1n xx1p} {xx3n xx3p} {xi1n xi1p} {xi0n xi0p} {xs2n xs2p} {xs1n xs1p}
      {xt1n xt1p} {xt2n xt2p} {xt3n xt3p} {xt4n xt4p} {xe1n xe1p} {xe2n xe2p} {xe3n xe3p}}
     {{xm1n xm2p} {xm2n xm1p} {xl1n xl4p} {xl4n xl1p} {xl2o xl2p} {xl2n xl2q}
      {xl3n xl3p} {xl5n xl8p} {xl8n xl5p} {xl6o xl6p} {xl6n xl6q} {xl7n xl7p}
      {xg1n xg1p} {xg2n xg2p} {xg3n xg3p} {xh1n xh5p} {xh5n xh1p} {xh2n xh2p}
-     {xh3n xh3p} {xh4n xh4p} {xu1n xu1p} {xu2n xu2p} {xw2n xw2p} {- xu1sp} {xu1sn -}
-     {xw4n xw4p} {xw1n xw1p} {xw3n xw3p}}
+     {xh3n xh3p} {xh4n xh4p} {xw4n xw4p} {xw1n xw1p} {xw3n xw3p}}
     {{xa2n xa1p} {xa1n xa2p} {xa3n xa3p} {xa4n xa4p} {xa5n xa5p} {xa6n xa6p}
      {- xa7p} {- xa7q} {xa7n -} {xk1n xk2p} {xk2n xk1p} {xb2n xb1p} {xb1n xb2p} {xb3n xb3p} {xb4n xb4p}
      {xb5n xb5p} {xb6n xb6p} {- xb7p} {- xb7q} {xb7n -}}
@@ -275,7 +275,7 @@ proc draw_nb_nov {} {
     }
     load nb_nov_xr1 -silent
     sky130::sky130_fd_pr__res_high_po_0p35_draw \
-        [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {l 72.5 nx 8}]
+        [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {l 52 nx 10}]
     set ring [property FIXED_BBOX]
     set res_height [expr {([lindex $ring 3] - [lindex $ring 1]) / 200.0}]
     set start [expr {([lindex $ring 2] - [lindex $ring 0]) / 200.0 + 1.5}]
@@ -327,11 +327,12 @@ proc draw_nb_nov {} {
     set channels [expr {3 * $s}]
 
     # delay line pins, below the resistor at the left of the strips
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < 10} {incr k} {
         lappend segment [expr {0.74 + 0.83 * $k}]
     }
     set res_tie [expr {([lindex $segment 3] + [lindex $segment 4]) / 2.0}]
-    dict lappend pins 0 [list ck [lindex $segment 0]] [list VSS $res_tie] [list rt [expr {[lindex $segment 4] + 0.05}]]
+    dict lappend pins 0 [list ck [lindex $segment 0]] [list VSS $res_tie]
+    dict lappend pins 1 [list rt [expr {[lindex $segment 4] + 0.05}]]
 
     # every pin x of a net, per channel
     set net_x [dict create]
@@ -489,7 +490,7 @@ proc draw_nb_nov {} {
         }
     }
 
-    # delay line, 8 segments of 72.5 um in series, tapped half way
+    # delay line, 10 segments of 52 um in series, tapped after the fourth
     # Few long segments keep the head and jumper capacitance off the line.
     load $top
     set llx 0
@@ -498,7 +499,7 @@ proc draw_nb_nov {} {
     getcell nb_nov_xr1
     select clear
     set res_top [expr {$bottom(0) + $res_height}]
-    for {set k 0} {$k < 7} {incr k} {
+    for {set k 0} {$k < 9} {incr k} {
         set left [expr {[lindex $segment $k] - 0.125}]
         set right [expr {[lindex $segment [expr {$k + 1}]] + 0.125}]
         if {$k % 2 == 0} {
@@ -507,12 +508,15 @@ proc draw_nb_nov {} {
             draw_rect metal1 $left [expr {$bottom(0) + 1.1}] $right [expr {$bottom(0) + 2.2}]
         }
     }
-    # The tap leaves its joint a little to the right, clear of the ring tie.
-    foreach net {ck rt} k {0 4} shift {0 0.05} {
-        set x [expr {[lindex $segment $k] + $shift}]
-        nb_nov_drop $x 0.23 [expr {$bottom(0) + 1.0}] [expr {$track_y(0,$net) - 0.1}]
-        draw_via1 $x $track_y(0,$net)
-    }
+    set x [lindex $segment 0]
+    nb_nov_drop $x 0.25 [expr {$bottom(0) + 1.0}] [expr {$track_y(0,ck) - 0.1}]
+    draw_via1 $x $track_y(0,ck)
+
+    # The tap rises straight into the gate channel, clear of the ring tie, to keep wire
+    # off the middle of the line: a load there delays both the tap and the far end.
+    set x [expr {[lindex $segment 4] + 0.05}]
+    nb_nov_drop $x 0.23 [expr {$bottom(0) + 1.0}] [expr {$track_y(1,rt) + 0.1}]
+    draw_via1 $x $track_y(1,rt)
     set x [lindex $segment end]
     nb_nov_drop $x 0.25 [expr {$bottom(0) + 1.0}] [expr {$receiver_y + 0.15}]
     draw_rect metal1 [expr {$x - 0.125}] [expr {$receiver_y - 0.15}] $receiver_x [expr {$receiver_y + 0.15}]
