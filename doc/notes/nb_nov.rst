@@ -4,13 +4,19 @@ nb_nov
 nb_nov makes the comparator strobe from both CLK edges, holds the toggle flop that decides the plate
 state, and drives the plates of the main pump (B1, B2) and of the boost pump (B3, B4).
 
-The strobe is the XOR of the clock and a delayed copy of it. The delay is a 580 um line of 0.35 um
-res_high_po with its own parasitic capacitance, read by a current-starved inverter. The inverted
-strobe comes out of an AOI22 and a 2 um / 1 um inverter drives the STROBE port.
+The strobe is the XOR of the clock and a delayed copy of it. The delay is a 520 um line of 0.35 um
+res_high_po with its own parasitic capacitance, read at its far end by a current-starved inverter.
+The inverted strobe comes out of an AOI22 and a 2 um / 1 um inverter drives the STROBE port.
 
-The toggle flop is a static master-slave flop that loads on the falling edge of the strobe. Its D
-input is Q when T = CMP & PUMP_EN & EN is low and Q-bar when T is high, so EN stops the pump at the
-next strobe without any extra edge. EN low also holds the flop at Q = 0 through two of its gates
+The line has a tap 40 % of the way along (rt). A second starved receiver reads the tap and a second
+AOI22 makes the flop clock fc, a pulse from each clock edge until the tap follows. The toggle flop
+is a static master-slave flop that loads on the falling edge of fc, which comes about 70 % of the
+way through the strobe: after the comparator has decided (it must decide within half the strobe)
+and before the strobe ends. The plates therefore no longer wait for the end of the strobe, and
+the strobe keeps its own width for the comparator. Its D input is Q when T = CMP & PUMP_EN & EN is
+low and Q-bar when T is high, so EN stops the pump at the next flop clock without any extra edge.
+CMP can change as late as half the strobe, so the NAND3 that makes T is three times the minimum
+width and its inverter twice, to get T across to the flop's row in time. EN low also holds the flop at Q = 0 through two of its gates
 (a NAND in the master, a NOR in the slave), so with EN low B1 sits low and B2 high. If EN falls
 while Q is high, the plates make one swap about 3 ns later and then stay put.
 
@@ -45,65 +51,44 @@ B3, B4    out    boost pump plates, in phase with B1, B2 while BOOST is high
 Results
 -------
 
-Figures come from blk_nov (``signoff sim`` with the bench as in signoff/cases.toml, schematic, with the first 580 um line), with 40 fF on STROBE and 1 pF
-from each plate to ground. CMP is high for 1 us, low for 1 us and high again. BOOST comes through a
-sky130_fd_sc_hd__buf_1, is high from 0.55 to 0.813 us (it falls between two plate edges) and again
-from 2.2 us. EN falls at 2.638 us through 50 ohm with a 1 ns edge, while a strobe is high and Q is 1.
+Figures come from blk_nov (``signoff sim signoff/cases.toml blk_nov --corner C``, schematic), with
+40 fF on STROBE and 1 pF from each plate to ground. CMP is high for 1 us, low for 1 us and high
+again. BOOST comes through a sky130_fd_sc_hd__buf_1, is high from 0.55 to 0.813 us (it falls
+between two plate edges) and again from 2.2 us. EN falls at 2.638 us through 50 ohm with a 1 ns
+edge, 2.9 ns after a clock edge and with Q high.
 
 ================================ ======= ======= =======
 Figure                           tt      slow    fast
 ================================ ======= ======= =======
-strobe width, CLK rising (ns)    6.09    9.83    4.10
-strobe width, CLK falling (ns)   5.63    7.91    4.59
-plate skew B1 to B2 (ps)         189/17  -53/424 198/-46
-strobe fall to plate edge (ns)   1.31    2.15    1.01
-B3 after B1 (ps)                 195     374     130
-B3 to B4 skew (ps)               -24     345     -80
+strobe width, CLK rising (ns)    5.72    8.94    3.94
+strobe width, CLK falling (ns)   5.28    7.49    4.15
+plate swap after CLK (ns)        5.08    8.58    3.58
+plate skew B1 to B2 (ps)         14/-171 -343/95 65/-173
+B3 after B1 (ps)                 155     373     84
+B3 to B4 skew (ps)               -97     237     -133
 B1/B2 and B3/B4 edges, BOOST on  20/20   20/20   20/20
 B3/B4 edges after BOOST falls    0       0       0
-EN fall to its plate edge (ns)   3.43    2.73    2.55
+last plate edge after EN (ns)    1.63    2.18    0.88
 plate edges from 10 ns after EN  0       0       0
-idle supply current (uA)         5.71    4.95    8.23
-driver loss when toggling (uA)   3.89    3.30    4.66
-largest node span (V)            2.03    1.90    2.21
+idle supply current (uA)         6.10    5.17    9.42
+stress, 1 ns (V)                 1.810   1.636   2.112
 ================================ ======= ======= =======
 
-The idle current is what nb_nov draws with CMP and BOOST low, so it is strobe and clocks only. Of the
-5.7 uA at tt, 3.4 uA goes to the STROBE driver and its 40 fF load, 0.9 uA to the clock input and the
-poly line, 0.8 uA to the AOI22 and 0.4 uA to the receiver. The driver loss is the toggling current
-minus the ideal plate charge (2 x 1 pF x VDD x 20 MHz) and minus the idle current.
-
-Two crossed corners were run once: ss_cold_lowrc (ss, 1.62 V, -40 C, res/cap low) and
-ff_hot_162_highrc (ff, 1.62 V, 85 C, res/cap high).
-
-================================ ============= =================
-Figure                           ss_cold_lowrc ff_hot_162_highrc
-================================ ============= =================
-strobe width, CLK rising (ns)    6.24          6.99
-strobe width, CLK falling (ns)   4.89          7.89
-strobe fall to plate edge (ns)   2.15          1.30
-B3 after B1 (ps)                 373           180
-EN fall to its plate edge (ns)   2.73          1.75
-plate edges from 10 ns after EN  0             0
-B3/B4 edges after BOOST falls    0             0
-idle supply current (uA)         4.73          6.22
-largest node span (V)            1.91          1.83
-================================ ============= =================
-
-The narrowest strobe, 4.89 ns at ss_cold_lowrc, comes from the low-res poly line with slow devices.
+The idle current is what nb_nov draws with CMP and BOOST low, so it is strobe and clocks only. The
+stress figure is the largest voltage between two terminals of any one device that lasts 1 ns,
+from tools/stress.tcl on one column a device that the bench writes (stress_nov.txt).
 
 blk_nov_power repeats the first 3 us of the top testbench on nb_nov alone: the supply ramps from 0 to
 VDD in 2 us, the clock runs, EN is low and CMP, PUMP_EN and BOOST come from sc_hd buffers held low.
 It counts plate edges as the top testbench does (a plate is high above half the supply of the moment,
-counted only while VDD is above 1.2 V). It gives 0 edges at tt, slow and fast, with a 1 ns step limit
-and also with the 5 ns step limit of the top testbench (slow), and 0 at both crossed corners.
+counted only while VDD is above 1.2 V). It gives 0 edges at tt, slow and fast.
 
 Layout
 ------
 
 The cell is drawn by layout/nb_nov.tcl from the kit's device generators and flattened into one
-cell of 56.6 x 83.2 um (4709 um2). The transistors stand in four strips: the clock input, delay
-receiver, edge detector and toggle enable at the bottom, then the flop and the boost latch, then the
+cell of 7311 um2. The transistors stand in four strips: the clock input, both delay receivers,
+both edge detectors and the toggle enable at the bottom, then the flop and the boost latch, then the
 B1/B2 drivers and the B3/B4 drivers at the top. Each strip is a row of columns with an NMOS below a
 PMOS of the same gate net, so one metal1 wire carries the gate of both. Every device keeps its
 generator guard ring, and the rings of a row are joined by an li rail that is tied to the supply
@@ -115,39 +100,78 @@ Tracks are packed left edge first, and a net that needs more than one channel cl
 column. VDD and VSS are ordinary nets of this scheme, with every track 0.4 um wide. The ports are
 labelled on their metal2 tracks inside the cell, not on its edge.
 
-The delay line is eight segments of 72.5 um of res_high_po_0p35 in series, in one guard ring on the
+The delay line is ten segments of 52 um of res_high_po_0p35 in series, in one guard ring on the
 left of the strips. Its far end (rd) goes to the receiver gate in one metal1 bend rather than through
 the channels, and the receiver, xd2 and the AOI input they drive sit in the first columns, because
-the starved receiver output ckdb charges on a few uA. Each 6 um plate PMOS is drawn as two 3 um
+the starved receiver output ckdb charges on a few uA. The tap (rt) is the bottom joint after the
+fourth segment. It rises in metal1 straight into the gate channel of the bottom strip, where the tap
+receiver sits next to the far-end receiver, so that the tap carries no metal3 column. Each 6 um plate PMOS is drawn as two 3 um
 devices, which LVS merges back into the schematic's two-finger device. The wire loads (cw_*) are out
 of ip/nb_nov.sp now that the layout brings its own wiring, 508 fF in all.
 
-The row of signoff/nb_nov.toml runs benches/blk_nov_stop.sp, a short copy of blk_nov with nb_nov
-alone. EN clears the flop first, the clock toggles the plates seven times with CMP, PUMP_EN and
-BOOST high, and EN falls 3 ns after a clock edge, inside a strobe and with Q high. The limit is
-10 ns for the last plate edge after EN falls.
+The rows of signoff/nb_nov.toml run two short benches on the extracted cell alone. blk_nov_stop
+clears the flop with EN, toggles the plates seven times with CMP, PUMP_EN and BOOST high, and drops
+EN 3 ns after a clock edge, inside a strobe and with Q high. The limit is 10 ns for the last plate
+edge after EN falls. blk_nov_late first runs with CMP high to measure the strobe, the flop clock and
+the plate swap after a rising and a falling clock edge. It then runs twice with CMP changing exactly
+half a strobe after the strobe rises, the latest that the comparator may decide: CMP rises for the
+decision at one clock edge and falls for the decision at the next. Each run must give exactly one
+swap, inside the period of the decision that asked for it. A flop clocked too early misses the
+rising CMP and swaps for the stale one a period later, which reads about 35 ns and three swaps.
 
-=============================== ====== ====== ====== ====== ====== ======
-Figure                          tt sch tt ext sl sch sl ext fa sch fa ext
-=============================== ====== ====== ====== ====== ====== ======
-last plate edge after EN (ns)   1.71   3.48   2.73   5.98   2.55   2.48
-strobe width, CLK rising (ns)   5.62   9.65   7.91   13.55  4.58   7.98
-strobe width, CLK falling (ns)  6.10   10.17  9.84   16.21  4.10   7.20
-plate edges from 10 ns after EN 0      0      0      0      0      0
-=============================== ====== ====== ====== ====== ====== ======
+================================= ====== ====== ======
+Figure (extracted)                tt     slow   fast
+================================= ====== ====== ======
+strobe width, CLK rising (ns)     9.86   13.44  8.43
+strobe width, CLK falling (ns)    10.67  16.62  7.75
+flop clock after CLK rising (ns)  8.68   13.48  7.03
+flop clock after CLK falling (ns) 8.39   14.67  5.76
+flop clock before strobe end (ns) 2.85   2.87   2.55
+plate swap after CLK rising (ns)  11.55  18.33  9.12
+plate swap after CLK falling (ns) 11.56  19.73  8.09
+swaps for two late decisions      2      2      2
+swap after CLK, late decision (ns) 11.54 19.44  9.08
+last plate edge after EN (ns)     2.73   4.08   2.13
+================================= ====== ====== ======
 
-The schematic columns (sch) come from ``signoff sim signoff/nb_nov.toml blk_nov_stop --schematic``
-and the extracted ones (ext) from ``signoff run signoff/nb_nov.toml``, at tt, slow (sl) and fast (fa).
+All come from ``signoff run signoff/nb_nov.toml``, which also passes DRC and LVS. The strobe widths
+moved by at most 0.6 ns from the drawn cell before the tap (9.65 and 10.17 ns at tt, 13.55 and 16.21
+ns at slow, 7.98 and 7.20 ns at fast), so the comparator's benches can keep their strobe.
 
 Open issues
 -----------
 
-The idle current is above the 4 uA budget, mostly because 40 fF charged 40 M times a second costs
-2.9 uA at 1.8 V by itself.
+**Idle current.** 6.10 uA at tt (blk_nov, schematic) against the 4 uA budget, 5.35 uA before the
+tap receiver and the flop clock's AOI22 were added. The 40 fF strobe load alone costs 2.9 uA at
+1.8 V and 40 M edges a second, and the delay line's own 20 fF charged at 20 MHz another 0.7 uA, so
+the budget cannot be met while the comparator's input stays at 40 fF. Attempts so far:
 
-Several internal nodes overshoot the rails by 0.1 to 0.17 V at fast through gate-to-drain coupling (the
-master feedback node reaches 2.15 V and -0.12 V), so the 1.98 V stress rule is not met at fast with
-ideal rails. Slower edges on the latch clocks or a little more load on those nodes should fix it.
+* Halving the STROBE driver (1 um / 0.5 um) and the strobe AOI22's PMOS (0.42 um) gave 5.71 uA at
+  tt with the strobe widths within 0.1 ns (a development deck of blk_nov at tt, schematic), but the
+  strobe edges into 40 fF slow to about 1 ns, which delays the comparator's decision. Not kept.
+* Shorter PMOS starvers in both receivers (L = 0.5 um) made no difference to the current, since the
+  NMOS starver limits the crowbar, and moved the strobe at the rising clock edge by 0.5 ns. Not kept.
+* The first 580 um line with the tap in the flop's row cost the same current as the present one.
+
+**Stress at fast.** nov_stress reads 2.112 V at fast (blk_nov, schematic) against 1.98 V. The worst
+devices are the boost latch's NAND (xh2n, stack node h1x) and the slave's NOR (xl6q, stack node l6x).
+At fast the schematic flop clock falls about 2.5 ns after the clock edge, which is where the bench
+drops EN: the flop toggles Q to 0 while EN falls, so the top device of each stack turns off first
+and the falling EN then kicks the floating stack node 0.13 V below VSS (or above VDD), where it
+stays for microseconds. The same race could come at any corner if EN fell at the flop clock. The fix
+still to be made is a reset that works on the latch nodes rather than through stacked gates, or a
+clamp on each stack node driven from the inverse of its top input after one gate delay. A clamp
+driven from the inverse directly was tried on every stack and not kept: in a plate driver it turns
+on while the top input is still high and pulls the P gate down while the N gate rises.
+
+Apart from that race, the receivers' starved outputs (ckdb, d1sp, d1sn) sit up to 6 mV outside the
+rails for more than 1 ns while the line ramps, through the gate-to-drain capacitance of the input
+pair against the starving devices, which reads 1.985 to 1.986 V. Sub-millivolt offsets of the same
+kind on other stack nodes read up to 1.981 V.
+
+The master feedback node no longer overshoots: with the flop clocked from the tap, mf and m stay
+within the rails for 1 ns at fast (the 2.15 V peak of the strobe-clocked flop is gone).
+
 The boost gate node gb dips to -0.13 V at tt when BOOST falls, because the sc_hd buffer drives
 BOOST with almost no wire load in the bench.
 
