@@ -149,9 +149,9 @@ the budget cannot be met while the comparator's input stays at 40 fF. Attempts s
 * Halving the STROBE driver (1 um / 0.5 um) and the strobe AOI22's PMOS (0.42 um) gave 5.71 uA at
   tt with the strobe widths within 0.1 ns (a development deck of blk_nov at tt, schematic), but the
   strobe edges into 40 fF slow to about 1 ns, which delays the comparator's decision. Not kept.
-* Shorter PMOS starvers in both receivers (L = 0.5 um) made no difference to the current, since the
-  NMOS starver limits the crowbar, and moved the strobe at the rising clock edge by 0.5 ns. Not kept.
-* The first 580 um line with the tap in the flop's row cost the same current as the present one.
+* Shorter PMOS starvers in both receivers (L = 0.5 um) made no difference to the current (8.88 uA
+  at fast either way, development deck of blk_nov, schematic), since the NMOS starver limits the
+  crowbar, and narrowed the strobe at the rising clock edge by 0.5 ns. Not kept.
 
 **Stress at fast.** nov_stress reads 2.112 V at fast (blk_nov, schematic) against 1.98 V. The worst
 devices are the boost latch's NAND (xh2n, stack node h1x) and the slave's NOR (xl6q, stack node l6x).
@@ -164,7 +164,10 @@ clamp on each stack node driven from the inverse of its top input after one gate
 driven from the inverse directly was tried on every stack and not kept: in a plate driver it turns
 on while the top input is still high and pulls the P gate down while the N gate rises.
 
-Apart from that race, the receivers' starved outputs (ckdb, d1sp, d1sn) sit up to 6 mV outside the
+The shorter PMOS starvers above were also a stress attempt: they took the receiver figure from
+1.9864 to 1.9850 V at fast, and with the strobe 0.5 ns narrower they moved the flop clock onto the
+EN fall, which showed the race above at 2.17 V (xf1n, the B4 driver's stack node, kicked by a glitch
+on y4n). Apart from that race, the receivers' starved outputs (ckdb, d1sp, d1sn) sit up to 6 mV outside the
 rails for more than 1 ns while the line ramps, through the gate-to-drain capacitance of the input
 pair against the starving devices, which reads 1.985 to 1.986 V. Sub-millivolt offsets of the same
 kind on other stack nodes read up to 1.981 V.
@@ -184,7 +187,10 @@ and the segment joints). A 400 um line (eight segments of 50 um) brought the ext
 schematic strobe then fell to about 4 ns. With that line, and with the rail bench's window 2 us
 earlier, the rail rows at slow read 9 to 15 mV of ripple in CI, where the earlier runs had read 3.8 to
 5.6 mV. Both changes were undone together, so the cause was not separated. The drawn comparator also
-needs the wider strobe at slow (doc/notes/nb_comp.rst). The line stays at 580 um.
+needs the wider strobe at slow (doc/notes/nb_comp.rst). The line stayed at 580 um until the tap
+was added. The tap receiver's gate and wiring load the line part way along, which widened the
+extracted strobe by about 1.4 ns at tt, so the line is now 520 um and the widths are back within
+0.6 ns of the 580 um line without the tap.
 
 Design notes
 ------------
@@ -230,3 +236,20 @@ AND of EN and PUMP_EN (node pe), so all four plates rest at VSS whenever the pum
 same deck then gave -4.7 mV on the supply fall, and the top bench at fast gave rail_off 8.96 mV
 (15.70 mV before). The drawn cell has the two NOR gates and the NAND, and passes DRC, LVS and its
 rows in signoff/nb_nov.toml.
+
+**Tap routed through the channels.** The first tap sat half way along the 580 um line, with its
+receiver in the flop's row, so rt climbed a metal3 column through two channels. The extracted
+strobe widened from 9.65 to 13.2 ns at tt and the flop clock came after the strobe ended (swap 15.7
+ns after the clock edge at tt, blk_nov_late extracted). A load in the middle of an RC line delays
+both the tap and the far end. The tap receiver now sits beside the far-end receiver and rt rises
+straight into its gate channel, and the flop clock's AOI22 and inverter are twice the minimum width,
+since fcb and fc cross to the flop's row.
+
+**Flop clocked before the decision.** With the tap a quarter of the way along, the flop clock came
+at about 55 % of the strobe and blk_nov_late missed both late decisions at every corner (late swap
+32.6 to 41.7 ns, extracted), because the flop loaded the previous CMP. At 40 % the rising CMP was
+caught, but at tt a CMP that fell half a strobe after the strobe rose still glitched Q: T reached
+the mux only 0.9 ns before the flop clock, through a minimum NAND3 and a long wire. At 60 % the
+flop was clocked at the end of the strobe and nothing was gained. The tap is at 40 % with the NAND3
+and its inverter widened, which gives the table above.
+
