@@ -8,7 +8,7 @@ xi1n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xi1p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay line
-* 580 um of 0.35 um high-res poly (about 0.5 Mohm with its own 20 fF) sets the strobe width of
+* 520 um of 0.35 um high-res poly (about 0.45 Mohm with its own 18 fF) sets the strobe width of
 * about 6 ns. A poly RC tracks the corners better than a starved inverter chain. The drawn cell's
 * wiring widens the strobe to about 10 ns at tt and 16 ns at slow, which the drawn comparator needs.
 * The tap at rt, 40 % of the way along, clocks the toggle flop at about 70 % of the strobe,
