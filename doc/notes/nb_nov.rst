@@ -134,7 +134,12 @@ swap after CLK, late decision (ns) 11.54 19.44  9.08
 last plate edge after EN (ns)     2.73   4.08   2.13
 ================================= ====== ====== ======
 
-All come from ``signoff run signoff/nb_nov.toml``, which also passes DRC and LVS. The strobe widths
+All come from ``signoff run signoff/nb_nov.toml``, which also passes DRC and LVS. The drawn cell
+before the tap, with the flop on the strobe's falling edge, swapped the plates 13.87 and 14.21 ns
+after the clock edge at tt, 20.67 and 22.73 ns at slow and 11.02 and 10.14 ns at fast (rising and
+falling edge, blk_nov_late's first run on that cell, extracted), so the pump now gets 2 to 3 ns more
+of each 25 ns period. Most of what is left is the flop and the plate driver (about 2.9 ns at tt and
+5 ns at slow from the flop clock to the plate edge). The strobe widths
 moved by at most 0.6 ns from the drawn cell before the tap (9.65 and 10.17 ns at tt, 13.55 and 16.21
 ns at slow, 7.98 and 7.20 ns at fast), so the comparator's benches can keep their strobe.
 
