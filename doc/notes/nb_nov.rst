@@ -16,9 +16,12 @@ and before the strobe ends. The plates therefore no longer wait for the end of t
 the strobe keeps its own width for the comparator. Its D input is Q when T = CMP & PUMP_EN & EN is
 low and Q-bar when T is high, so EN stops the pump at the next flop clock without any extra edge.
 CMP can change as late as half the strobe, so the NAND3 that makes T is three times the minimum
-width and its inverter twice, to get T across to the flop's row in time. EN low also holds the flop at Q = 0 through two of its gates
-(a NAND in the master, a NOR in the slave), so with EN low B1 sits low and B2 high. If EN falls
-while Q is high, the plates make one swap about 3 ns later and then stay put.
+width and its inverter twice, to get T across to the flop's row in time.
+
+EN low also holds the flop at Q = 0 through two of its gates (a NAND in the master, a NOR in the
+slave), so with EN low B1 sits low, and B2 sits low too because its input is a NOR with the pump
+enable (see Plates parked at VDD below). If EN falls while Q is high, the plates make one swap
+about 3 ns later and then stay put.
 
 Each plate driver has separate P and N gate drives. A NAND drives the P gate and a NOR drives the N
 gate, and each of them waits for the other output device to turn off, so the output stage never
