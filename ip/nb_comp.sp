@@ -105,16 +105,21 @@ xical_n cal_bar CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * Each side is an AOI21: a latch node sets CMP only while STROBE is high, and during
 * the reset phase the pair is a plain cross-coupled hold. At the reset edge the losing
 * latch node can take charge from its drain, and this keeps that bump out of CMP.
+* The 0.42/0.5 um leak on qn1 and qbn1 brings them back to ground after STROBE falls. Without
+* it the footer's channel charge left them near -0.2 V for the whole reset phase, 2.12 V
+* across xq_n1 at fast.
 xq_p1 q1 latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_p3 q1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_p2 CMP cmp_b q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_n1 CMP latch_p qn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xq_n3 qn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xq_n4 qn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2 ps=2
 xq_n2 CMP cmp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_p1 qb1 latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_p3 qb1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_p2 cmp_b CMP qb1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_n1 cmp_b latch_n qbn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_n3 qbn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xqb_n4 qbn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2 ps=2
 xqb_n2 cmp_b CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 .ends nb_comp
