@@ -45,31 +45,31 @@ xrs4 latch_n reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * trim segments
 * Each bit moves 2^k unit segments from the INN side to the INP side, so a code step moves
-* two units and the trip point rises by one LSB. The unit length of 0.77 um sets the LSB at
-* about 1.3 mV at fast with the drawn wiring, where the step is steepest.
+* two units and the trip point rises by one LSB. The unit length of 0.72 um sets the LSB at
+* about 1.4 mV at fast with the drawn wiring, where the step is steepest.
 * Units are repeated with m= rather than nf= so that every unit has the same diffusion,
 * and mult= gives the kit's mismatch the same count.
 * The center unit puts code 16 at zero, CAL adds one more unit (half an LSB) on the INN
 * side, and the spare pair matches the drain load of those two on the INP side.
-xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
 
 * dummy segments
 * The gap rows of the drawn trim array hold one unit each, with its source on its drain.
 * Their gates share the column's poly, so they load INP and INN and stay in the netlist.
-xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
 
 * segment switches
 * in the source, so a switched unit leaves the drain load unchanged
