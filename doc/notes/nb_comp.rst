@@ -4,12 +4,11 @@ nb_comp
 The comparator is a PMOS-input StrongARM with the latch nodes reset to ground. STROBE high
 evaluates and STROBE low resets. The inputs sit near 0 V, so the input pair is pfet_g5v0d10v5: when
 INP is 0.45 V below ground during start-up, the common source still rises to about 1.4 V, and that
-is more than a 1.8 V oxide may see. A NOR pair after the latch nodes holds CMP through the reset
-phase, so CMP is valid from about 2 ns after STROBE rises (tt) until the next decision.
+is more than a 1.8 V oxide may see. Two AOI21 gates after the latch nodes hold CMP through the reset
+phase, so CMP is valid from about 2.4 ns after STROBE rises (tt) until the next decision.
 
 The tail is opened as soon as either latch node passes a NOR threshold. Common and the drains then
-stop near 1.4 V instead of charging to VDD, which takes the supply charge per decision from about
-300 fC to about 170 fC at tt.
+stop near 1.4 V instead of charging to VDD, which saves a good part of the supply charge.
 
 Ports
 -----
@@ -26,85 +25,134 @@ CAL         lowers the trip point by half an LSB while high
 CMP         1 when INP is above INN plus the trip point
 =========== ======================================================
 
-Trim
-----
+Input pair and trim
+-------------------
+
+The pair is 48/0.5 um a side (nf = 12). The thick-oxide PMOS has about 22 mV um of threshold
+mismatch, and at 24/0.5 um the raw sigma was 6.25 mV at tt. At 48/0.5 um it is 3.6 mV at tt
+(blk_comp_mc, schematic, 10 samples).
 
 The trim moves current between the two sides rather than adding it to one. Each side has 31 unit
-segments (pfet_g5v0d10v5, 0.42/0.85 um) in parallel with its input device, switched in the source
+segments (pfet_g5v0d10v5, 0.42/0.72 um) in parallel with its input device, switched in the source
 so that the drain load does not change with the code. Bit k enables 2^k units on the INP side when
 high and the matching 2^k units on the INN side when low. One code step therefore moves two units
 and the trip point rises by one LSB, and the total current does not depend on the code, which keeps
 the steps even (DNL below 0.05 LSB). One always-on unit on the INN side puts code 16 at zero, and
 CAL enables one more (half an LSB). The INP side carries two spare units to match those drains.
 
-The unit length sets the LSB. It is steep in length (0.8 um gives 1.74 mV and 1.0 um gives 1.07 mV
-at tt), so 0.85 um is not a rounding of a round number.
+The LSB is steep in the unit length (roughly as L to the power -2.6) and it grows with the wiring on
+the drains. The unit length was picked with the wiring budget below so that the fast corner, where
+the step is largest, stays under 1.5 mV.
+
+Output latch
+------------
+
+Each half of the output latch is an AOI21. A latch node can pull CMP (or cmp_b) low only through a
+footer that STROBE drives, and during the reset phase the two halves are a plain cross-coupled pair.
+The internal reset signal comes three inverters after STROBE, so the footers are already off when
+the reset switches start to pull the latch nodes down. This matters because the losing latch node
+can take charge from its drain through the latch PMOS at the reset edge. The old NOR latch let that
+bump reach CMP, and in a whole-circuit run at ngspice's default trtol it flipped CMP within one
+0.74 ns step at the start of a reset phase.
+
+A 0.42/0.5 um NMOS with its gate on VDD ties each footer node (qn1, qbn1) to ground. It is weak next
+to the output's PMOS, and it only returns the footer node to ground after STROBE falls.
 
 Results
 -------
 
 The testbench blk_comp finds the trip point for every code by bisection with ideal input sources,
-one decision a try, reading CMP in the following reset phase. STROBE is a 6 ns pulse on each edge of
-a 20 MHz clock with 0.3 ns edges. CMP drives 5 fF.
+one decision a try, reading CMP in the following reset phase. STROBE has the width that the drawn
+nb_nov makes at the corner's supply (13.5, 9.6 and 7.2 ns at slow, tt and fast) on a 20 MHz clock,
+a pulse on each edge, with 0.3 ns edges. CMP drives 5 fF. All figures in this table are schematic
+runs of ``signoff sim signoff/cases.toml BENCH --corner CORNER``.
 
 ====================================== ====== ====== ======
 Figure                                 tt     slow   fast
 ====================================== ====== ====== ======
-LSB (mV)                               1.484  1.118  1.852
-trip point at code 0 (mV)              -24.02 -17.99 -30.11
-trip point at code 16 (mV)             -0.19  -0.08  -0.28
-trip point at code 31 (mV)             22.00  16.65  27.31
-largest DNL (LSB)                      0.046  0.027  0.057
-CAL step (LSB)                         0.49   0.49   0.49
-delay at 1 mV, CMP rising (ns)         1.95   3.24   1.29
-delay at 1 mV, CMP falling (ns)        1.71   2.82   1.18
-VDD current, CMP toggling (uA)         7.13   5.81   9.08
-VDD current, CMP steady (uA)           6.71   5.45   8.44
-largest voltage on a 1.8 V device (V)  1.854  1.695  2.042
-largest input pair gate to source (V)  1.70   1.74   1.66
-kick charge per decision (fC)          6.1    7.7    6.0
-kick on INP behind 400 kohm, 3 pF (mV) 11.1   7.9    13.1
-kick on INP - INN (mV)                 0.35   0.28   0.39
+LSB (mV)                               0.940  0.709  1.201
+trip point at code 0 (mV)              -15.12 -11.37 -19.38
+trip point at code 16 (mV)             -0.08  -0.04  -0.13
+trip point at code 31 (mV)             14.02  10.60  17.83
+largest DNL (LSB)                      0.027  0.024  0.030
+CAL step (LSB)                         0.50   0.50   0.50
+delay at 1 mV, CMP rising (ns)         2.36   4.01   1.61
+delay at 1 mV, CMP falling (ns)        2.13   3.54   1.51
+delay at 0.5 mV, worse edge (ns)       2.35   3.98   1.62
+VDD current, CMP toggling (uA)         9.22   7.84   12.07
+VDD current, CMP steady (uA)           8.79   7.47   11.40
+kick charge per decision (fC)          45.5   33.9   54.3
+kick on INP behind 400 kohm, 3 pF (mV) 15.5   11.6   18.5
+kick on INP - INN (mV)                 0.32   0.28   0.35
+lowest CMP held high, coarse steps (V) 1.792  1.611  1.972
+highest CMP held low, coarse steps (V) 0.0003 0.0005 0.0001
 ====================================== ====== ====== ======
 
-The stress rows hold INP at -0.45 V and then at +0.45 V for 60 ns each. An earlier
-version stepped INP between the two in 0.1 ns, which pulled drain_p 0.19 V below ground through
-the pair's gate to drain capacitance. TAP cannot move that fast, so that figure was not kept.
+The delay at 0.5 mV comes from blk_comp_delay, which sets the output latch the other way with a
+decision 50 mV beyond the trip point and then times the next one. The hold rows come from
+blk_comp_hold, which runs with ``.option trtol=7`` and a 1 ns largest step, INP at +0.27 V and
+then at -0.27 V, and reads CMP over every reset phase.
 
 The kick on INP alone is mostly common mode. The common source swings by about 1 V and couples
-through the 24 um input device into the 3 pF, and INN sees nearly the same step because of the
-replica, so the difference is about 0.3 mV.
+through the 48 um input device into the 3 pF, and INN sees nearly the same step because of the
+replica, so the difference is about 0.3 mV. The larger pair raised the kick on INP from 11 to 15 mV
+at tt.
 
-The testbench blk_comp_mc finds the trip point at code 16 for 20 mismatch samples.
+Wiring budget
+-------------
 
-======== =============== ==============
-Corner   sigma (mV)      range (mV)
-======== =============== ==============
-tt       6.0             -16.7 to 11.1
-slow     5.7             -16.2 to 9.9
-fast     7.3             -20.0 to 13.7
-======== =============== ==============
+The drawn cell adds wiring to the inner nodes, and that wiring slows the decision, steepens the
+trim and raises the current. The testbench blk_comp_wired puts 12 fF from each of drain_p,
+drain_n, latch_p, latch_n and common to ground (capacitors in the testbench on the inner nodes of
+xdut) and measures the LSB from codes 0 and 31, the delay at 0.5 mV and the current. This is what
+a tight symmetric drawing should give, and the extracted cell is expected to land close to it.
 
-The sigma is above the 5 mV target. The trim range at tt (-24 to +22 mV) still covers about
-3.7 sigma.
+=================================== ====== ====== ======
+Figure (blk_comp_wired, schematic)  tt     slow   fast
+=================================== ====== ====== ======
+LSB (mV)                            1.059  0.757  1.413
+trip point at code 0 (mV)           -17.01 -12.12 -22.75
+trip point at code 31 (mV)          15.81  11.34  21.04
+delay at 0.5 mV (ns)                3.53   5.96   2.44
+delay as a fraction of the strobe   0.37   0.44   0.34
+VDD current, CMP toggling (uA)      13.07  10.74  16.06
+=================================== ====== ====== ======
 
-Sample 5 is the one with a large offset (-16.7 mV at tt, -16.2 mV at slow, -20.0 mV at fast). At
-slow the code that trims it is 30 (16 + 16.2 / 1.118, rounded), which leaves about -0.5 mV. The
-same code at fast leaves -20.0 + 14 x 1.852 = +6.0 mV, about 3 LSB. These residuals come from the
-code 16 trip points of each sample and the corner's LSB, using the straight trim line (DNL under
-0.06 LSB); a full bisection of that sample at code 30 was not run.
+With more than about 15 fF on the drains the slow delay approaches half the strobe (6.75 ns) and
+the fast LSB approaches 1.5 mV. Any difference between the two sides shows up as offset at code 16.
+
+Stress
+------
+
+The testbench blk_comp_stress holds INP at -0.45 V, at -2 mV and at +0.45 V for 60 ns each, with
+code 16 and CAL high. For every 1.8 V device it writes the largest of the six voltages between its
+terminals (body included) at each time point, and tools/stress.tcl takes the largest value that
+lasts 1 ns. The result is 1.8517 V at tt and 1.9886 V at fast (raw peak 2.053 V), so the row is
+still open at fast.
+
+Before the footer leak devices went in, the footer nodes sat near -0.2 V through the whole reset
+phase and xq_n1 saw 2.12 V. What is left comes from the reset switches. When reset falls they
+inject charge into the drains and latch nodes, which go 20 to 70 mV below ground. A node that nothing
+drives afterwards stays there. With INP at +0.45 V the INP side is off, so drain_p floats below
+ground for the whole evaluation, and xlp_p sees VDD against it through its body. Since VDD is
+1.98 V at fast, any node below ground for 1 ns fails the row. A slower reset edge (the reset
+inverter's NMOS at 1 um) took the figure only from 1.998 to 1.994 V on a development deck, so it
+was not kept. Dummy switches driven by a delayed complement of reset would cancel the charge and
+are the next thing to try.
 
 Known weaknesses
 ----------------
 
-The supply current is above the 5 uA target (7.1 uA at tt with CMP toggling). The input pair and
-the trim segments together hold about 30 um^2 of gate per side, and common swings by about 0.7 V
-every decision. A double-tail arrangement, with the latch on its own tail, would let the input stage
-stop earlier and is the next thing to try.
+The supply current is above the 5 uA target: 9.2 uA at tt on the schematic and 13.1 uA with the
+wiring budget (CMP toggling, 40 M decisions/s). About 4 uA of the latter is the wiring itself, since
+each 12 fF node swings by 1.4 to 1.8 V every decision. The pair and the segments hold about 40
+um^2 of thick-oxide gate per side, and common swings by 0.7 V.
 
-The LSB follows the pair's overdrive, so it falls to 1.12 mV at the slow corner, and 16 LSB is then
-only 18 mV against the 22 mV target. The trim therefore drifts with corner in the same way; a trim
-found at slow is off by (code - 16) x (LSB_fast - LSB_slow) at fast.
+The LSB follows the pair's overdrive, so it is 0.757 mV at slow against 1.413 mV at fast with the
+wiring budget. With the fast LSB held under 1.5 mV, the trim reaches only 12.1 and 11.3 mV either
+side of code 16 at slow, against 4 sigma plus the mean (about 15 mV at tt with 3.6 mV sigma). The
+same ratio makes the trim drift with corner: a trim found at slow is off by (code - 16) x
+(LSB_fast - LSB_slow) at fast.
 
 A trim whose step is a ratio of resistors times VREF was tried and set aside. The replica's
 600 kohm units ended on a level picked from a 64-step res_high_po ladder under VREF, and 16.5 units
@@ -114,16 +162,6 @@ moves through the replica's 400 kohm into its 3 pF, so an 8-LSB code step had re
 its final value 50 ns later and 7.8 % after 125 ns (tt, schematic), while the search gives each bit
 one clock to settle and then takes its three decisions. Any trim applied at INN or at TAP meets the
 same 1.2 us time constant, so a ratiometric trim has to act inside the comparator.
-
-At the fast corner the charge injection from the reset switches takes the drain and latch nodes
-about 60 mV below ground for a few tens of picoseconds at each STROBE edge, so a 1.8 V device sees up
-to 2.04 V. This is over the 1.98 V rule and is open.
-
-The blk_comp bench now bounds every terminal pair by the spread between the highest and the lowest
-node that any 1.8 V device touches, and passes that waveform to the top bench's 1 ns rule
-(tools/stress.tcl). At fast this gives 1.983 V held for 1 ns and a raw peak of 2.180 V, so the row
-is 3 mV over and still open. The bound is pessimistic because the two extremes need not sit on the
-same device, and a per-device figure has not been taken yet.
 
 Trim pair on a resistor ladder
 ------------------------------
@@ -165,7 +203,36 @@ A 48/0.5 um pair with every segment unit doubled (a working copy, not kept) did 
 the LSB. The blk_comp bench gave 0.956 mV at slow (range -15.3 to +14.3 mV), 1.054 mV at the ff
 process with 1.62 V and -40 C, and 1.374 mV at fast (range -22.1 to +20.5 mV), with 13.0 uA of
 supply current at fast. Widening the units to 0.84 um instead gave 1.003 mV at fast. The slow range
-is short of 4 sigma, so this version was not kept either.
+was short of 4 sigma, so this version was not kept either.
+
+The present netlist keeps the 48/0.5 um pair for its sigma and sets the unit length (0.72 um) from
+the fast LSB with the wiring budget. The slow reach is short in the same way (see Known weaknesses).
+
+Thin-oxide input pair
+---------------------
+
+The fourth attempt at the slow reach and the trim drift put the pair and the segments on
+pfet_01v8, with their body on common in a well of their own, so that no gate sees more than its
+gate to source voltage. The figures below come from a development deck (12 fF on each inner node,
+the netlist copied with capacitors added) run without the project's ngspice compatibility mode, so
+the LSB figures are not directly comparable with the tables above, but the ratios are.
+
+=========================================== ========= ========= ========= ============
+Variant (24/0.5 um pair)                    LSB slow  LSB tt    LSB fast  current tt
+=========================================== ========= ========= ========= ============
+thick oxide, units 0.42/1.2 um, tail 2 um   0.87      not run   1.41      11.7 uA
+thin oxide, units 0.42/1.4 um, tail 4 um    1.37      1.22      1.46      21.7 uA
+=========================================== ========= ========= ========= ============
+
+With thin oxide the LSB hardly moves with corner (fast over slow 1.06 against 1.63), because the
+narrow long units and the wide pair shift against each other in a way that cancels the overdrive.
+The unit length sets that ratio as well (1.2 at 1.2 um, 0.79 at 1.5 um). The raw sigma at slow was
+3.6 mV over 12 samples against 6.4 mV for the thick 24/0.5 um pair, and the reach at slow was 22.0
+and 20.5 mV, which covers 4 sigma. The cost is charge. The thin oxide has about three times the
+gate capacitance per area, and the segments alone hold more gate than the pair, so the supply
+current at tt doubled to 21.7 uA with the wiring budget (18.2 uA with a 36/0.3 um pair and 0.56 um
+units). That would take the whole circuit over its 40 uA, so the attempt was not kept. The stress
+of a thin pair at -0.45 V on INP was not checked.
 
 Trim drift bench
 ----------------
@@ -191,10 +258,13 @@ Comparator, divider off switch (fast process)  code   cold (mV)  hot (mV)
 ============================================== ====== ========== ==========
 48/0.5 um pair, 1 um off switch                7      -3.12      -5.02
 48/0.5 um pair, 20 um off switch               3      -3.25      -3.76
-24/0.5 um pair (this netlist), 20 um           6      -3.19      -5.61
+24/0.5 um pair, 20 um                          6      -3.19      -5.61
+48/0.5 um pair, 0.72 um units (this netlist)   0      -2.08      -3.39
 ============================================== ====== ========== ==========
 
-The limit on the hot residual is 1 mV at TAP, so the row fails at fast.
+The limit on the hot residual is 1 mV at TAP, so the row fails at fast. With the present netlist
+the search ends at code 0, because the bench's sample offset (-15.6 mV) is beyond the reach at
+1.62 V and -40 C.
 
 Layout
 ------
@@ -312,3 +382,19 @@ common and the latch nodes shorted. They are now in two channels.
 
 Dummy segments seen by LVS. The gap rows' segments have source on drain but their gate on INP or
 INN, so LVS keeps them. They were added to the schematic.
+
+Output latch flipped at a reset edge. The NOR latch took the latch nodes straight as its set and
+reset inputs. At the reset edge the losing latch node can take charge from its drain, and in a
+whole-circuit run at ngspice's default trtol CMP flipped within one 0.74 ns step (TAP at +0.27 V).
+The block bench alone did not reproduce it. The latch is now gated by STROBE and reset comes three
+inverters later, and blk_comp_hold checks the hold with coarse steps at every corner.
+
+Footer nodes below ground. The STROBE footers of the new output latch left their channel charge on
+qn1 and qbn1 when STROBE fell, about -0.2 V for the whole reset phase, so xq_n1 saw 2.12 V at fast
+(blk_comp_stress). A weak NMOS from each footer node to ground, gate on VDD, fixed it.
+
+Development runs without the compatibility mode. The first sizing runs were made with a copied
+netlist in plain ngspice, without the compatibility mode that the sign-off runs use. There the
+trim step came out 26 % steeper than in the sign-off runs of the same netlist (0.865 against
+0.688 mV at slow with the wiring budget), and the unit length was first set to 0.77 um on those
+figures. Every figure in the tables above comes from signoff runs, and the unit is now 0.72 um.
