@@ -29,8 +29,8 @@ Input pair and trim
 -------------------
 
 The pair is 48/0.5 um a side (nf = 12). The thick-oxide PMOS has about 22 mV um of threshold
-mismatch, and at 24/0.5 um the raw sigma was 6.25 mV at tt. At 48/0.5 um it is 3.6 mV at tt
-(blk_comp_mc, schematic, 10 samples).
+mismatch, and at 24/0.5 um the raw sigma was 6.25 mV at tt. At 48/0.5 um it is 3.6 mV at tt and
+3.3 mV at slow (blk_comp_mc, schematic, 10 samples at each corner).
 
 The trim moves current between the two sides rather than adding it to one. Each side has 31 unit
 segments (pfet_g5v0d10v5, 0.42/0.72 um) in parallel with its input device, switched in the source
@@ -150,7 +150,7 @@ um^2 of thick-oxide gate per side, and common swings by 0.7 V.
 
 The LSB follows the pair's overdrive, so it is 0.757 mV at slow against 1.413 mV at fast with the
 wiring budget. With the fast LSB held under 1.5 mV, the trim reaches only 12.1 and 11.3 mV either
-side of code 16 at slow, against 4 sigma plus the mean (about 15 mV at tt with 3.6 mV sigma). The
+side of code 16 at slow, against 4 sigma plus the mean (about 13 mV at slow with 3.3 mV sigma). The
 same ratio makes the trim drift with corner: a trim found at slow is off by (code - 16) x
 (LSB_fast - LSB_slow) at fast.
 
