@@ -127,7 +127,8 @@ Stress
 The testbench blk_comp_stress holds INP at -0.45 V, at -2 mV and at +0.45 V for 60 ns each, with
 code 16 and CAL high. For every 1.8 V device it writes the largest of the six voltages between its
 terminals (body included) at each time point, and tools/stress.tcl takes the largest value that
-lasts 1 ns. The result is 1.8517 V at tt and 1.9886 V at fast (raw peak 2.053 V), so the row is
+lasts 1 ns. The result is 1.7002 V at slow, 1.8517 V at tt and 1.9886 V at fast (raw peak
+2.053 V), so the row is
 still open at fast.
 
 Before the footer leak devices went in, the footer nodes sat near -0.2 V through the whole reset
