@@ -1,5 +1,20 @@
 # nb_comp: StrongARM comparator with segment trim, drawn with the kit's device generators
 
+# sizes
+# Each side of the input pair is four units in the ABBA over BAAB quad, so a unit carries a
+# quarter of the schematic's width. An even finger count keeps the drain in the middle.
+set nb_comp_pair {w 3 l 0.5 nf 2}
+set nb_comp_dummy {w 3 l 0.5 nf 1}
+set nb_comp_half {w 0.42 l 0.15}
+set nb_comp_unit {w 0.42 l 0.85}
+
+# wiring
+set nb_comp_pitch 0.6
+set nb_comp_latch_link 3.4
+set nb_comp_clear 1.6
+set nb_comp_clear_sensitive 3.2
+
+
 # Draw a generator cell and return its placement box in internal units.
 # Without a guard ring the generator sets no FIXED_BBOX, so the cell's own box is used.
 proc nb_comp_cell {cell gen params} {
@@ -100,13 +115,11 @@ proc nb_comp_row {top devices x edge_y anchor gate_channel sd_channel ring_net} 
     return $extent
 }
 
-# Track y of a net in a channel, given on first use
+# Track y of a net in a channel, set when the channels are stacked
 proc nb_comp_track {channel net} {
-    global nb_comp_tracks nb_comp_channel
+    global nb_comp_tracks
     if {![info exists nb_comp_tracks($channel,$net)]} {
-        lassign $nb_comp_channel($channel) base step count
-        set nb_comp_tracks($channel,$net) [expr {$base + $step * $count}]
-        set nb_comp_channel($channel) [list $base $step [expr {$count + 1}]]
+        error "nb_comp: no track for $net in channel $channel"
     }
     return $nb_comp_tracks($channel,$net)
 }
@@ -126,14 +139,17 @@ proc nb_comp_port {name index channel} {
     port make $index
 }
 
+
 # Trim array, one column of segment units and one of switches a side.
 # Empty rows hold dummy segments with source tied to drain.
 proc nb_comp_trim {top x_center y_bottom} {
-    set pitch 1.06
+    global nb_comp_unit
+    set pitch [expr {[dict get $nb_comp_unit w] + 0.64}]
     set rows 41
+    set strip [expr {[dict get $nb_comp_unit l] / 2.0 + 0.145}]
     set seg_cell ${top}_seg
     set seg_ring [nb_comp_cell $seg_cell pfet_g5v0d10v5 \
-        {w 0.42 l 0.85 m 41 poverlap 1 guard 1 topc 1 botc 1}]
+        [dict merge $nb_comp_unit {m 41 poverlap 1 guard 1 topc 1 botc 1}]]
     set seg_half [expr {([lindex $seg_ring 3] - [lindex $seg_ring 1]) / 400.0}]
     set y_mid [expr {$y_bottom + $seg_half}]
     set row0 [expr {$y_mid - 20 * $pitch}]
@@ -155,8 +171,8 @@ proc nb_comp_trim {top x_center y_bottom} {
     foreach side $sides {
         lassign $side sign x_seg x_sw groups drain gate
         nb_comp_place $top $seg_cell $seg_ring $x_seg $y_mid
-        set source_x [expr {$x_seg + $sign * 0.57}]
-        set drain_x [expr {$x_seg - $sign * 0.57}]
+        set source_x [expr {$x_seg + $sign * $strip}]
+        set drain_x [expr {$x_seg - $sign * $strip}]
         set common_x [expr {$x_sw + $sign * 0.22}]
         set node_x [expr {$x_sw - $sign * 0.22}]
 
@@ -260,141 +276,244 @@ proc nb_comp_trim {top x_center y_bottom} {
         lappend rises [list common $common_x [expr {$ring_top + 0.8}]]
     }
 
+    set ::nb_comp_trim_top $ring_top
     return $rises
 }
 
+# Stack the channels and rows from the trim array up. A channel entry is
+# {name dir nets}; dir down puts the first net next to the row above it, up next to the row
+# below it. An entry "a|b" puts two nets on one track, a on the left and b on the right.
+proc nb_comp_channel_place {name dir nets y_low} {
+    global nb_comp_tracks nb_comp_split nb_comp_order
+    set count [llength $nets]
+    set index 0
+    foreach entry $nets {
+        if {$dir eq "down"} {
+            set y [expr {$y_low + ($count - 1 - $index) * $::nb_comp_pitch}]
+        } else {
+            set y [expr {$y_low + $index * $::nb_comp_pitch}]
+        }
+        foreach net [split $entry |] {
+            if {$net ne "gap"} { set nb_comp_tracks($name,$net) $y }
+        }
+        if {[string match *|* $entry]} {
+            lappend nb_comp_split($name) [split $entry |]
+        }
+        incr index
+    }
+    lappend nb_comp_order $name
+    return [expr {$y_low + ($count - 1) * $::nb_comp_pitch}]
+}
+
+# nets of a row in first-use order, strips or gates, after the ones given
+proc nb_comp_row_nets {given devices field ring_net} {
+    set nets {}
+    foreach entry $given { lappend nets {*}[split $entry |] }
+    set out $given
+    if {$field eq "strips" && $ring_net ni $nets} {
+        lappend out $ring_net
+        lappend nets $ring_net
+    }
+    foreach device $devices {
+        set list [expr {$field eq "strips" ? [lindex $device 3] : [list [lindex $device 4]]}]
+        foreach net $list {
+            if {$net ni $nets} {
+                lappend out $net
+                lappend nets $net
+            }
+        }
+    }
+    return $out
+}
+
+# width of a row and of its first count devices
+proc nb_comp_row_width {top devices {count -1}} {
+    set width 0.0
+    set index 0
+    foreach entry $devices {
+        if {$count >= 0 && $index >= $count} break
+        lassign $entry name gen params
+        set ring [nb_comp_cell ${top}_$name $gen [dict merge {topc 1 botc 0 nf 1} $params]]
+        set width [expr {$width + ([lindex $ring 2] - [lindex $ring 0]) / 200.0 + [lindex $entry 5]}]
+        incr index
+    }
+    return $width
+}
+
+# a PMOS row with its n-well, or an NMOS row
+proc nb_comp_place_row {top devices left y gate_channel sd_channel ring_net well} {
+    set box [nb_comp_row $top $devices $left $y bottom $gate_channel $sd_channel $ring_net]
+    if {$well} {
+        lassign $box x1 x2 y1 y2
+        draw_rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    }
+    return $box
+}
+
+# A vertical metal3 line is free at x when no other line that overlaps it in y is nearer than
+# the wider of the two clearances.
+proc nb_comp_free {x y1 y2 clearance} {
+    foreach line $::nb_comp_lines {
+        lassign $line other low high other_clearance
+        if {$high < $y1 - 1.0 || $low > $y2 + 1.0} continue
+        if {abs($other - $x) < max($clearance, $other_clearance)} { return 0 }
+    }
+    return 1
+}
+
+# metal3 line at x joining the net's tracks in the given channels
+proc nb_comp_link {net x channels clearance {y_start ""}} {
+    global nb_comp_tracks
+    set ys {}
+    if {$y_start ne ""} { lappend ys $y_start }
+    foreach channel $channels {
+        if {![info exists nb_comp_tracks($channel,$net)]} continue
+        set track $nb_comp_tracks($channel,$net)
+        nb_comp_touch $channel $net $x
+        draw_via2 $x $track
+        lappend ys $track
+    }
+    if {[llength $ys] < 2} return
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    draw_wire metal3 0.3 $x $low $x $high
+    lappend ::nb_comp_lines [list $x $low $high $clearance]
+}
+
 proc draw_nb_comp {} {
-    global nb_comp_requests nb_comp_tracks nb_comp_channel nb_comp_span
-    array unset nb_comp_channel
-    set nb_comp_requests {}
+    global nb_comp_requests nb_comp_tracks nb_comp_span nb_comp_split nb_comp_order
+    global nb_comp_lines nb_comp_pair nb_comp_dummy nb_comp_half nb_comp_pitch
     array unset nb_comp_tracks
     array unset nb_comp_span
+    array unset nb_comp_split
+    set nb_comp_requests {}
+    set nb_comp_order {}
+    set nb_comp_lines {}
     set top nb_comp_parts
     load $top -silent
-
-    # logic and input rows
-    # entry: name gen params strip-nets gate gap
     set thin {w 0.42 l 0.15}
-    set pmos [list \
-        [list dummy_t1 pfet_g5v0d10v5 {w 4 l 0.5} {VDD VDD} VDD 0] \
-        [list inp_a pfet_g5v0d10v5 {w 4 l 0.5 nf 3} {common drain_p common drain_p} INP 0] \
-        [list inn_a pfet_g5v0d10v5 {w 4 l 0.5 nf 3} {common drain_n common drain_n} INN 0] \
-        [list inn_b pfet_g5v0d10v5 {w 4 l 0.5 nf 3} {drain_n common drain_n common} INN 0] \
-        [list inp_b pfet_g5v0d10v5 {w 4 l 0.5 nf 3} {drain_p common drain_p common} INP 0] \
-        [list dummy_t2 pfet_g5v0d10v5 {w 4 l 0.5} {VDD VDD} VDD 0] \
-        [list dummy_p1 pfet_01v8 $thin {VDD VDD} VDD 3.5] \
-        [list lp_p_a pfet_01v8 $thin {drain_p latch_p} latch_n 0] \
-        [list lp_n_a pfet_01v8 $thin {drain_n latch_n} latch_p 0] \
-        [list lp_n_b pfet_01v8 $thin {latch_n drain_n} latch_p 0] \
-        [list lp_p_b pfet_01v8 $thin {latch_p drain_p} latch_n 0] \
-        [list dummy_p2 pfet_01v8 $thin {VDD VDD} VDD 0] \
+    set wide {w 0.84 l 0.15}
+
+    # rows, entry: name gen params strip-nets gate gap
+    # Input pair as ABBA over BAAB, every device one source-drain-source unit
+    set pair_p {}
+    set pair_n {}
+    for {set k 0} {$k <= [dict get $nb_comp_pair nf]} {incr k} {
+        lappend pair_p [expr {$k % 2 ? "drain_p" : "common"}]
+        lappend pair_n [expr {$k % 2 ? "drain_n" : "common"}]
+    }
+    set dummy [list dummy pfet_g5v0d10v5 $nb_comp_dummy {VDD VDD} VDD 0]
+    set inp [list inp pfet_g5v0d10v5 $nb_comp_pair $pair_p INP 0]
+    set inn [list inn pfet_g5v0d10v5 $nb_comp_pair $pair_n INN 0]
+    set q1 {}
+    set q2 {}
+    set index 0
+    foreach device [list $dummy $inp $inn $inn $inp $dummy] {
+        lappend q1 [lreplace $device 0 0 q1_[lindex $device 0]_$index]
+        incr index
+    }
+    foreach device [list $dummy $inn $inp $inp $inn $dummy] {
+        lappend q2 [lreplace $device 0 0 q2_[lindex $device 0]_$index]
+        incr index
+    }
+
+    # latch halves mirrored about the axis, P side on the left
+    set kp [list \
+        [list dummy_kp1 pfet_01v8 $nb_comp_half {VDD VDD} VDD 0] \
+        [list lp_p_a pfet_01v8 $nb_comp_half {drain_p latch_p} latch_n 0] \
+        [list lp_p_b pfet_01v8 $nb_comp_half {latch_p drain_p} latch_n 0] \
+        [list lp_n_b pfet_01v8 $nb_comp_half {drain_n latch_n} latch_p 0] \
+        [list lp_n_a pfet_01v8 $nb_comp_half {latch_n drain_n} latch_p 0] \
+        [list dummy_kp2 pfet_01v8 $nb_comp_half {VDD VDD} VDD 0]]
+    set kn [list \
+        [list rs1 nfet_01v8 $thin {VSS drain_p} reset 0] \
+        [list rs3 nfet_01v8 $thin {VSS latch_p} reset 0] \
+        [list dummy_kn1 nfet_01v8 $nb_comp_half {VSS VSS} VSS 0] \
+        [list ln_p_a nfet_01v8 $nb_comp_half {VSS latch_p} latch_n 0] \
+        [list ln_p_b nfet_01v8 $nb_comp_half {latch_p VSS} latch_n 0] \
+        [list ln_n_b nfet_01v8 $nb_comp_half {VSS latch_n} latch_p 0] \
+        [list ln_n_a nfet_01v8 $nb_comp_half {latch_n VSS} latch_p 0] \
+        [list dummy_kn2 nfet_01v8 $nb_comp_half {VSS VSS} VSS 0] \
+        [list rs4 nfet_01v8 $thin {latch_n VSS} reset 0] \
+        [list rs2 nfet_01v8 $thin {drain_n VSS} reset 0]]
+
+    # logic, the gates on the latch nodes mirrored about the axis
+    set logic_p [list \
+        [list calp pfet_01v8 $thin {VDD cal_bar} CAL 0] \
+        [list trim4p pfet_01v8 $thin {VDD trim4_bar} TRIM4 0] \
+        [list trim3p pfet_01v8 $thin {VDD trim3_bar} TRIM3 0] \
+        [list trim2p pfet_01v8 $thin {VDD trim2_bar} TRIM2 0] \
+        [list trim1p pfet_01v8 $thin {VDD trim1_bar} TRIM1 0] \
+        [list trim0p pfet_01v8 $thin {VDD trim0_bar} TRIM0 0] \
+        [list q_p2 pfet_01v8 $wide {CMP q1} cmp_b 0] \
+        [list q_p1 pfet_01v8 $wide {q1 VDD} latch_p 0] \
         [list d_p1 pfet_01v8 $thin {VDD nor1} latch_p 0] \
         [list d_p2 pfet_01v8 $thin {nor1 undecided} latch_n 0] \
-        [list q_p1 pfet_01v8 {w 0.84 l 0.15} {VDD q1} latch_p 0] \
-        [list qb_p1 pfet_01v8 {w 0.84 l 0.15} {qb1 VDD} latch_n 0] \
-        [list q_p2 pfet_01v8 {w 0.84 l 0.15} {q1 CMP} cmp_b 0] \
-        [list qb_p2 pfet_01v8 {w 0.84 l 0.15} {cmp_b qb1} CMP 0] \
+        [list qb_p1 pfet_01v8 $wide {VDD qb1} latch_n 0] \
+        [list qb_p2 pfet_01v8 $wide {qb1 cmp_b} CMP 0] \
         [list d_ip pfet_01v8 $thin {VDD decided} undecided 0] \
         [list stop pfet_01v8 {w 2 l 0.15} {common tail} decided 0] \
         [list tail pfet_01v8 {w 2 l 0.15} {tail VDD} reset 0] \
-        [list si_p pfet_01v8 {w 0.84 l 0.15} {reset VDD} STROBE 0] \
-        [list trim0p pfet_01v8 $thin {VDD trim0_bar} TRIM0 0] \
-        [list trim1p pfet_01v8 $thin {VDD trim1_bar} TRIM1 0] \
-        [list trim2p pfet_01v8 $thin {VDD trim2_bar} TRIM2 0] \
-        [list trim3p pfet_01v8 $thin {VDD trim3_bar} TRIM3 0] \
-        [list trim4p pfet_01v8 $thin {VDD trim4_bar} TRIM4 0] \
-        [list calp pfet_01v8 $thin {VDD cal_bar} CAL 0]]
-    set nmos [list \
-        [list rs1 nfet_01v8 $thin {VSS drain_p} reset 0] \
-        [list rs2 nfet_01v8 $thin {drain_n VSS} reset 0] \
-        [list dummy_n1 nfet_01v8 $thin {VSS VSS} VSS 0] \
-        [list ln_p_a nfet_01v8 $thin {VSS latch_p} latch_n 0] \
-        [list ln_n_a nfet_01v8 $thin {VSS latch_n} latch_p 0] \
-        [list ln_n_b nfet_01v8 $thin {latch_n VSS} latch_p 0] \
-        [list ln_p_b nfet_01v8 $thin {latch_p VSS} latch_n 0] \
-        [list dummy_n2 nfet_01v8 $thin {VSS VSS} VSS 0] \
-        [list rs3 nfet_01v8 $thin {VSS latch_p} reset 0] \
-        [list rs4 nfet_01v8 $thin {latch_n VSS} reset 0] \
+        [list si_p pfet_01v8 $wide {reset VDD} STROBE 0]]
+    set logic_p_left 9
+    set logic_n [list \
+        [list caln nfet_01v8 $thin {VSS cal_bar} CAL 0] \
+        [list trim4n nfet_01v8 $thin {VSS trim4_bar} TRIM4 0] \
+        [list trim3n nfet_01v8 $thin {VSS trim3_bar} TRIM3 0] \
+        [list trim2n nfet_01v8 $thin {VSS trim2_bar} TRIM2 0] \
+        [list trim1n nfet_01v8 $thin {VSS trim1_bar} TRIM1 0] \
+        [list trim0n nfet_01v8 $thin {VSS trim0_bar} TRIM0 0] \
+        [list q_n2 nfet_01v8 $thin {CMP VSS} cmp_b 0] \
+        [list q_n1 nfet_01v8 $thin {VSS CMP} latch_p 0] \
         [list d_n1 nfet_01v8 $thin {VSS undecided} latch_p 0] \
         [list d_n2 nfet_01v8 $thin {undecided VSS} latch_n 0] \
-        [list q_n1 nfet_01v8 $thin {VSS CMP} latch_p 0] \
         [list qb_n1 nfet_01v8 $thin {cmp_b VSS} latch_n 0] \
-        [list q_n2 nfet_01v8 $thin {CMP VSS} cmp_b 0] \
         [list qb_n2 nfet_01v8 $thin {VSS cmp_b} CMP 0] \
         [list d_in nfet_01v8 $thin {VSS decided} undecided 0] \
-        [list si_n nfet_01v8 $thin {VSS reset} STROBE 0] \
-        [list trim0n nfet_01v8 $thin {VSS trim0_bar} TRIM0 0] \
-        [list trim1n nfet_01v8 $thin {VSS trim1_bar} TRIM1 0] \
-        [list trim2n nfet_01v8 $thin {VSS trim2_bar} TRIM2 0] \
-        [list trim3n nfet_01v8 $thin {VSS trim3_bar} TRIM3 0] \
-        [list trim4n nfet_01v8 $thin {VSS trim4_bar} TRIM4 0] \
-        [list caln nfet_01v8 $thin {VSS cal_bar} CAL 0]]
+        [list si_n nfet_01v8 $thin {VSS reset} STROBE 0]]
+    set logic_n_left 9
 
-    # Track order: both nets of a differential pair run the same length between two static
-    # nets, so that they see the same wiring capacitance. An empty track (gap) between
-    # them keeps their mutual capacitance, which regeneration sees twice, small.
-    set blocks(A) {VDD INP INN TRIM0 latch_p gap latch_n TRIM1}
-    set blocks(B) {VDD drain_p gap drain_n trim0_bar latch_p gap latch_n trim1_bar common trim2_bar}
-    set blocks(D) {VSS latch_p gap latch_n TRIM0}
-    set blocks(C) {VSS drain_p gap drain_n trim0_bar latch_p gap latch_n trim1_bar}
+    # trim array, its top at y = 0
+    set seg_ring [nb_comp_cell ${top}_seg pfet_g5v0d10v5 \
+        [dict merge $::nb_comp_unit {m 41 poverlap 1 guard 1 topc 1 botc 1}]]
+    set array_height [expr {([lindex $seg_ring 3] - [lindex $seg_ring 1]) / 200.0}]
+    set rises [nb_comp_trim $top 0.0 [expr {-$array_height}]]
 
-    # Channel B takes the PMOS drains and sources, channel D below it the NMOS gates.
-    # Kept apart, a drop from above and a rise from below can never meet on metal1.
-    set pitch 0.6
-    set b_nets $blocks(B)
-    foreach entry $pmos {
-        foreach net [lindex $entry 3] {
-            if {$net ni $b_nets} { lappend b_nets $net }
-        }
-    }
-    set d_nets $blocks(D)
-    foreach entry $nmos {
-        set net [lindex $entry 4]
-        if {$net ni $d_nets} { lappend d_nets $net }
-    }
-    set b_top -1.0
-    set d_top [expr {$b_top - $pitch * [llength $b_nets] - 1.0}]
-    set d_bottom [expr {$d_top - $pitch * ([llength $d_nets] - 1)}]
-    set nb_comp_channel(B) [list $b_top -$pitch 0]
-    set nb_comp_channel(D) [list $d_bottom $pitch 0]
-    foreach net $b_nets { nb_comp_track B $net }
-    foreach net $d_nets { nb_comp_track D $net }
-    array unset nb_comp_tracks *,gap
+    # Channels of the pair swap the order of the two sides from row to row, so every drain,
+    # gate and latch node has one near and one far track and the same neighbours.
+    set gap 1.0
+    set y [expr {$::nb_comp_trim_top + 2.6}]
+    set y [nb_comp_channel_place S2 down {drain_n common drain_p VDD} $y]
+    set box [nb_comp_place_row $top $q2 [expr {-[nb_comp_row_width $top $q2] / 2.0}] \
+        [expr {$y + $gap}] G2 S2 VDD 1]
+    set y [nb_comp_channel_place G2 up {INN INP VDD} [expr {[lindex $box 3] + $gap}]]
+    set y [nb_comp_channel_place S1 down {drain_p common drain_n VDD} [expr {$y + $gap}]]
+    set box [nb_comp_place_row $top $q1 [expr {-[nb_comp_row_width $top $q1] / 2.0}] \
+        [expr {$y + $gap}] G1 S1 VDD 1]
+    set y [nb_comp_channel_place G1 up {INP INN VDD} [expr {[lindex $box 3] + $gap}]]
+    set y [nb_comp_channel_place K3 down {VSS latch_p|latch_n drain_p|drain_n} [expr {$y + $gap}]]
+    set box [nb_comp_place_row $top $kn [expr {-[nb_comp_row_width $top $kn] / 2.0}] \
+        [expr {$y + $gap}] K2 K3 VSS 0]
+    set y [nb_comp_channel_place K2 up {latch_p latch_n VSS reset} [expr {[lindex $box 3] + $gap}]]
+    set y [nb_comp_channel_place K1 down {VDD drain_p|drain_n latch_p|latch_n} [expr {$y + $gap}]]
+    set box [nb_comp_place_row $top $kp [expr {-[nb_comp_row_width $top $kp] / 2.0}] \
+        [expr {$y + $gap}] K0 K1 VDD 1]
+    set y [nb_comp_channel_place K0 up {latch_n latch_p VDD} [expr {[lindex $box 3] + $gap}]]
 
-    set x0 27.0
-    set p_box [nb_comp_row $top $pmos $x0 0 bottom A B VDD]
-    set p_boxes $::nb_comp_boxes
-    # the latch NMOS sit under the latch PMOS
-    set thin_ring [nb_comp_cell ${top}_rs1 nfet_01v8 {w 0.42 l 0.15 topc 1 botc 0 nf 1}]
-    set thin_width [expr {([lindex $thin_ring 2] - [lindex $thin_ring 0]) / 200.0}]
-    set n_x0 [expr {$::nb_comp_center(lp_p_a) - 3.5 * $thin_width}]
-    set n_box [nb_comp_row $top $nmos $n_x0 [expr {$d_bottom - 1.0}] top D C VSS]
-    set nb_comp_channel(A) [list [expr {[lindex $p_box 3] + 1.0}] $pitch 0]
-    set nb_comp_channel(C) [list [expr {[lindex $n_box 2] - 1.0}] -$pitch 0]
-    foreach channel {A C} {
-        foreach net $blocks($channel) { nb_comp_track $channel $net }
-    }
-    array unset nb_comp_tracks *,gap
+    set nets [nb_comp_row_nets {VSS} $logic_n strips VSS]
+    set y [nb_comp_channel_place LC down $nets [expr {$y + $gap}]]
+    set box [nb_comp_place_row $top $logic_n [expr {-[nb_comp_row_width $top $logic_n $logic_n_left]}] \
+        [expr {$y + $gap}] LD LC VSS 0]
+    set nets [nb_comp_row_nets {latch_p|latch_n} $logic_n gates VSS]
+    set y [nb_comp_channel_place LD up $nets [expr {[lindex $box 3] + $gap}]]
+    set nets [nb_comp_row_nets {VDD} $logic_p strips VDD]
+    set y [nb_comp_channel_place LB down $nets [expr {$y + $gap}]]
+    set box [nb_comp_place_row $top $logic_p [expr {-[nb_comp_row_width $top $logic_p $logic_p_left]}] \
+        [expr {$y + $gap}] LA LB VDD 1]
+    set nets [nb_comp_row_nets {latch_p|latch_n} $logic_p gates VDD]
+    nb_comp_channel_place LA up $nets [expr {[lindex $box 3] + $gap}]
 
-    # one n-well for each run of thin or thick PMOS, since an HV well takes no thin device
-    set run {}
-    foreach box [concat $p_boxes {{-1 0 0 0 0}}] {
-        if {$run ne "" && [lindex $box 0] != [lindex $run 0]} {
-            lassign $run kind x1 x2 y1 y2
-            draw_rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-            set run {}
-        }
-        if {$run eq ""} {
-            set run $box
-        } else {
-            lassign $run kind x1 x2 y1 y2
-            lassign $box kind b1 b2 b3 b4
-            set run [list $kind [expr {min($x1, $b1)}] [expr {max($x2, $b2)}] \
-                [expr {min($y1, $b3)}] [expr {max($y2, $b4)}]]
-        }
-    }
-
-    # drops and rises
+    # drops, rises and ties
     foreach request $nb_comp_requests {
         lassign $request kind x y channel net
         set track [nb_comp_track $channel $net]
@@ -428,122 +547,104 @@ proc draw_nb_comp {} {
         }
     }
 
-    # trim array under the input pair, rising through the channels
-    set c_count [lindex $nb_comp_channel(C) 2]
-    set c_low [expr {[lindex $nb_comp_channel(C) 0] - $pitch * ($c_count + 3)}]
-    set array_height 47.0
-    set array_x [expr {($::nb_comp_center(inn_a) + $::nb_comp_center(inn_b)) / 2.0}]
-    set rises [nb_comp_trim $top $array_x [expr {$c_low - $array_height}]]
-    set rise_nets {}
+    # Rises out of the trim array. The supplies stop at their first track and join the
+    # rest through their own links, so they stay out of the latch links' way.
+    set sensitive {drain_p drain_n INP INN common}
     foreach rise $rises {
         lassign $rise net x y
-        lappend rise_nets $net
-        set top_y $y
-        foreach channel {C D B A} {
+        set channels {}
+        foreach channel $nb_comp_order {
             if {[info exists nb_comp_tracks($channel,$net)]} {
-                set track $nb_comp_tracks($channel,$net)
-                nb_comp_touch $channel $net $x
-                draw_via2 $x $track
-                set top_y [expr {max($top_y, $track)}]
+                lappend channels $channel
+                if {$net in {VDD VSS}} break
             }
         }
-        draw_wire metal3 0.3 $x $y $x $top_y
+        set clearance [expr {$net in $sensitive ? $::nb_comp_clear_sensitive : $::nb_comp_clear}]
+        nb_comp_link $net $x $channels $clearance $y
     }
 
-    # links between channels for the other nets, each on a free slot near its connections
-    # Links are kept 3.2 um apart and 6.4 um from the latch links, since reset's link next
-    # to a latch link gave most of the offset of an earlier version (0.7 fF of difference
-    # moved the trip point by 6 mV).
-    set taken {}
-    foreach rise $rises {
-        lappend taken [expr {round([lindex $rise 1] / 0.8 - 0.5)}]
-    }
+    # latch links, mirrored
+    nb_comp_link latch_p [expr {-$::nb_comp_latch_link}] $nb_comp_order $::nb_comp_clear_sensitive
+    nb_comp_link latch_n $::nb_comp_latch_link $nb_comp_order $::nb_comp_clear_sensitive
+
+    # every other net with tracks in more than one channel, on the nearest free line
+    set rise_nets {latch_p latch_n}
+    foreach rise $rises { lappend rise_nets [lindex $rise 0] }
     set nets {}
-    foreach key [array names nb_comp_tracks] {
+    foreach key [lsort [array names nb_comp_tracks]] {
         set net [lindex [split $key ,] 1]
         if {$net ni $nets} { lappend nets $net }
     }
-    # the latch links side by side, other links kept clear of them
-    set xs [lsort -real [concat $nb_comp_span(B,latch_p) $nb_comp_span(B,latch_n)]]
-    set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.8)}]
-    for {set k 0} {$k < 200} {incr k} {
-        set try [expr {$slot + (($k % 2) ? -($k + 1) / 2 : $k / 2)}]
-        set free 1
-        foreach slot_taken $taken {
-            if {$slot_taken > $try - 8 && $slot_taken < $try + 10} { set free 0 }
-        }
-        if {$free} break
-    }
-    set taken_pair [list $try [expr {$try + 2}]]
-    set latch_slots $taken_pair
-    lappend taken $try [expr {$try + 1}] [expr {$try + 2}]
-
-    set others [lsort [lsearch -all -inline -not -regexp $nets {^latch_[pn]$}]]
-    foreach net [concat {latch_p latch_n} $others] {
-        if {$net in $rise_nets} continue
-        set used {}
+    set nets [concat {VDD VSS} [lsearch -all -inline -not -regexp [lsort $nets] {^VDD$|^VSS$}]]
+    foreach net $nets {
+        if {$net in $rise_nets && $net ni {VDD VSS}} continue
+        set channels {}
         set xs {}
-        foreach channel {A B D C} {
+        set ys {}
+        foreach channel $nb_comp_order {
             if {[info exists nb_comp_tracks($channel,$net)]} {
-                lappend used $channel
-                lappend xs {*}$nb_comp_span($channel,$net)
+                lappend channels $channel
+                lappend ys $nb_comp_tracks($channel,$net)
+                if {[info exists nb_comp_span($channel,$net)]} {
+                    lappend xs {*}$nb_comp_span($channel,$net)
+                }
             }
         }
-        if {[llength $used] < 2} continue
+        if {[llength $channels] < 2} continue
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
         set xs [lsort -real $xs]
         set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.8)}]
-        if {$net in {latch_p latch_n}} {
-            set try [lindex $taken_pair 0]
-            set taken_pair [lrange $taken_pair 1 end]
-        } else {
-            for {set k 0} {$k < 200} {incr k} {
-                set try [expr {$slot + (($k % 2) ? -($k + 1) / 2 : $k / 2)}]
-                set free 1
-                foreach slot_taken $taken {
-                    if {abs($slot_taken - $try) < 4} { set free 0 }
-                }
-                foreach slot_taken $latch_slots {
-                    if {abs($slot_taken - $try) < 8} { set free 0 }
-                }
-                if {$free} break
-            }
-            lappend taken $try
+        for {set k 0} {$k < 200} {incr k} {
+            set try [expr {$slot + (($k % 2) ? -($k + 1) / 2 : $k / 2)}]
+            set x [expr {$try * 0.8 + 0.4}]
+            if {[nb_comp_free $x $low $high $::nb_comp_clear]} break
         }
-        set link_x [expr {$try * 0.8 + 0.4}]
-        set ys {}
-        foreach channel $used {
-            set track $nb_comp_tracks($channel,$net)
-            nb_comp_touch $channel $net $link_x
-            draw_via2 $link_x $track
-            lappend ys $track
-        }
-        draw_wire metal3 0.3 $link_x [tcl::mathfunc::min {*}$ys] $link_x [tcl::mathfunc::max {*}$ys]
+        nb_comp_link $net $x $channels $::nb_comp_clear
     }
 
-    # tracks, both nets of a pair at one length and the static nets between them longer
-    foreach channel {A B D C} {
+    # Both nets of a pair get one length, or mirrored spans where they share a track, and the
+    # supplies in the core channels are drawn under the full span of the pairs as shields.
+    set core {S2 G2 S1 G1 K3 K2 K1 K0}
+    foreach channel $nb_comp_order {
+        set shared {}
+        if {[info exists nb_comp_split($channel)]} {
+            foreach pair $nb_comp_split($channel) {
+                lassign $pair left right
+                lappend shared $left $right
+                set near {}
+                foreach x $nb_comp_span($channel,$left) { lappend near [expr {-$x}] }
+                foreach x $nb_comp_span($channel,$right) { lappend near $x }
+                set low [tcl::mathfunc::min {*}$near]
+                set high [tcl::mathfunc::max {*}$near]
+                lappend nb_comp_span($channel,$left) [expr {-$low}] [expr {-$high}]
+                lappend nb_comp_span($channel,$right) $low $high
+            }
+        }
+        set all {}
         foreach {first second} {drain_p drain_n latch_p latch_n INP INN} {
             if {![info exists nb_comp_span($channel,$first)]} continue
+            if {$first in $shared} {
+                lappend all {*}$nb_comp_span($channel,$first) {*}$nb_comp_span($channel,$second)
+                continue
+            }
             set xs [concat $nb_comp_span($channel,$first) $nb_comp_span($channel,$second)]
             set ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
             lappend nb_comp_span($channel,$first) {*}$ends
             lappend nb_comp_span($channel,$second) {*}$ends
+            lappend all {*}$ends
         }
-        set all {}
-        foreach net $blocks($channel) {
-            if {[string match {*_[pn]} $net] || $net in {INP INN}} {
-                lappend all {*}$nb_comp_span($channel,$net)
+        if {$channel in $core && $all ne ""} {
+            set ends [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+            foreach net {VDD VSS} {
+                if {[info exists nb_comp_span($channel,$net)]} {
+                    lappend nb_comp_span($channel,$net) {*}$ends
+                }
             }
         }
-        set ends [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
-        foreach net $blocks($channel) {
-            if {$net in {common gap}} continue
-            if {[string match {*_[pn]} $net] || $net in {INP INN}} continue
-            lappend nb_comp_span($channel,$net) {*}$ends
-        }
     }
+
     foreach key [array names nb_comp_span] {
-        lassign [split $key ,] channel net
         set xs [lsort -real $nb_comp_span($key)]
         set y $nb_comp_tracks($key)
         draw_wire metal2 0.3 [lindex $xs 0] $y [lindex $xs end] $y
@@ -561,8 +662,8 @@ proc draw_nb_comp {} {
     flatten nb_comp
     load nb_comp
     set index 1
-    foreach {name channel} {VDD B VSS C STROBE D INP A INN A TRIM4 D TRIM3 D TRIM2 D TRIM1 D \
-            TRIM0 D CAL D CMP B} {
+    foreach {name channel} {VDD LB VSS LC STROBE LA INP G1 INN G1 TRIM4 LD TRIM3 LD TRIM2 LD \
+            TRIM1 LD TRIM0 LD CAL LD CMP LB} {
         nb_comp_port $name $index $channel
         incr index
     }
