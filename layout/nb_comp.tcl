@@ -376,7 +376,7 @@ proc nb_comp_link {net x channels clearance {y_start ""}} {
     if {[llength $ys] < 2} return
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    draw_wire metal3 0.3 $x $low $x $high
+    draw_wire metal3 0.4 $x $low $x $high
     lappend ::nb_comp_lines [list $x $low $high $clearance]
 }
 
@@ -481,7 +481,7 @@ proc draw_nb_comp {} {
 
     # Channels of the pair swap the order of the two sides from row to row, so every drain,
     # gate and latch node has one near and one far track and the same neighbours.
-    set gap 1.0
+    set gap 0.6
     set y [expr {$::nb_comp_trim_top + 2.6}]
     set y [nb_comp_channel_place S2 down {drain_n common drain_p VDD} $y]
     set box [nb_comp_place_row $top $q2 [expr {-[nb_comp_row_width $top $q2] / 2.0}] \
