@@ -1,10 +1,15 @@
 * nb_comp: PMOS-input StrongARM comparator with 5-bit offset trim
 .subckt nb_comp VDD VSS STROBE INP INN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CMP
 
-* strobe inverter
-* reset is high while STROBE is low
-xsi_p reset STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
-xsi_n reset STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+* strobe inverters
+* reset is high while STROBE is low. It comes three inverters after STROBE, so the
+* output latch, which is gated by STROBE itself, is closed before reset starts.
+xsa_p strobe_b STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xsa_n strobe_b STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xsb_p strobe_d strobe_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xsb_n strobe_d strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xsi_p reset strobe_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xsi_n reset strobe_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 
 * tail
 * The tail opens as soon as either latch node passes the NOR threshold, so common and
@@ -20,9 +25,10 @@ xd_in decided undecided VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 
 * input pair
 * Thick oxide because INP may sit 0.45 V below ground, 2.4 V under the n-well at VDD.
-* 24/0.5 um a side keeps the raw offset near 5 mV sigma (12 mV um for this device).
-xinp drain_p INP common VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=13.7 ps=18.3
-xinn drain_n INN common VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=13.7 ps=18.3
+* 48/0.5 um a side keeps the raw offset under 5 mV sigma, since this device has about
+* 22 mV um of threshold mismatch.
+xinp drain_p INP common VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=27.4 ps=32.0
+xinn drain_n INN common VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=27.4 ps=32.0
 
 * latch
 * small on purpose, each node costs charge every decision
@@ -39,30 +45,31 @@ xrs4 latch_n reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * trim segments
 * Each bit moves 2^k unit segments from the INN side to the INP side, so a code step moves
-* two units and the trip point rises by about 1.45 mV. The unit length of 0.85 um sets that LSB.
+* two units and the trip point rises by one LSB. The unit length of 0.77 um sets the LSB at
+* about 1.3 mV at fast with the drawn wiring, where the step is steepest.
 * Units are repeated with m= rather than nf= so that every unit has the same diffusion,
 * and mult= gives the kit's mismatch the same count.
 * The center unit puts code 16 at zero, CAL adds one more unit (half an LSB) on the INN
 * side, and the spare pair matches the drain load of those two on the INP side.
-xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2
-xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2
-xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2
-xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2
-xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
+xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
+xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
+xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
+xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
 
 * dummy segments
 * The gap rows of the drawn trim array hold one unit each, with its source on its drain.
 * Their gates share the column's poly, so they load INP and INN and stay in the netlist.
-xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.85 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
 
 * segment switches
 * in the source, so a switched unit leaves the drain load unchanged
@@ -94,14 +101,20 @@ xitrim4_n trim4_bar TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xical_p cal_bar CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xical_n cal_bar CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 
-* SR latch
-* NOR pair, holds CMP through the reset phase while both latch nodes are low
+* output latch
+* Each side is an AOI21: a latch node sets CMP only while STROBE is high, and during
+* the reset phase the pair is a plain cross-coupled hold. At the reset edge the losing
+* latch node can take charge from its drain, and this keeps that bump out of CMP.
 xq_p1 q1 latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xq_p3 q1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_p2 CMP cmp_b q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
-xq_n1 CMP latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xq_n1 CMP latch_p qn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xq_n3 qn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xq_n2 CMP cmp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_p1 qb1 latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xqb_p3 qb1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_p2 cmp_b CMP qb1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
-xqb_n1 cmp_b latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xqb_n1 cmp_b latch_n qbn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xqb_n3 qbn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_n2 cmp_b CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 .ends nb_comp

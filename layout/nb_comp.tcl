@@ -3,10 +3,10 @@
 # sizes
 # Each side of the input pair is four units in the ABBA over BAAB quad, so a unit carries a
 # quarter of the schematic's width. An even finger count keeps the drain in the middle.
-set nb_comp_pair {w 3 l 0.5 nf 2}
-set nb_comp_dummy {w 3 l 0.5 nf 1}
+set nb_comp_pair {w 6 l 0.5 nf 2}
+set nb_comp_dummy {w 6 l 0.5 nf 1}
 set nb_comp_half {w 0.42 l 0.15}
-set nb_comp_unit {w 0.42 l 0.85}
+set nb_comp_unit {w 0.42 l 0.77}
 
 # wiring
 set nb_comp_pitch 0.6
@@ -156,13 +156,16 @@ proc nb_comp_trim {top x_center y_bottom} {
     set ring_top [expr {$y_mid + $seg_half}]
     set ring_edge [expr {[lindex $seg_ring 2] / 200.0}]
 
+    # The two columns' rings stay 0.92 um apart, close enough that their wells merge.
+    set seg_offset [expr {$ring_edge + 0.46}]
+
     # side: sign, segment column x, switch column x, groups {first count gate node}
     set sides [list \
-        [list -1 [expr {$x_center - 1.7}] [expr {$x_center - 6.2}] \
+        [list -1 [expr {$x_center - $seg_offset}] [expr {$x_center - 6.2}] \
             {{1 16 trim4_bar seg4_p} {18 8 trim3_bar seg3_p} {27 4 trim2_bar seg2_p}
              {32 2 trim1_bar seg1_p} {35 1 trim0_bar seg0_p} {37 2 VDD seg_spare}} \
             drain_p INP] \
-        [list 1 [expr {$x_center + 1.7}] [expr {$x_center + 6.2}] \
+        [list 1 [expr {$x_center + $seg_offset}] [expr {$x_center + 6.2}] \
             {{1 16 TRIM4 seg4_n} {18 8 TRIM3 seg3_n} {27 4 TRIM2 seg2_n}
              {32 2 TRIM1 seg1_n} {35 1 TRIM0 seg0_n} {37 1 VSS seg_center} {39 1 cal_bar seg_cal}} \
             drain_n INN]]
@@ -446,16 +449,20 @@ proc draw_nb_comp {} {
         [list trim1p pfet_01v8 $thin {VDD trim1_bar} TRIM1 0] \
         [list trim0p pfet_01v8 $thin {VDD trim0_bar} TRIM0 0] \
         [list q_p2 pfet_01v8 $wide {CMP q1} cmp_b 0] \
+        [list q_p3 pfet_01v8 $wide {q1 VDD} STROBE 0] \
         [list q_p1 pfet_01v8 $wide {q1 VDD} latch_p 0] \
         [list d_p1 pfet_01v8 $thin {VDD nor1} latch_p 0] \
         [list d_p2 pfet_01v8 $thin {nor1 undecided} latch_n 0] \
         [list qb_p1 pfet_01v8 $wide {VDD qb1} latch_n 0] \
+        [list qb_p3 pfet_01v8 $wide {VDD qb1} STROBE 0] \
         [list qb_p2 pfet_01v8 $wide {qb1 cmp_b} CMP 0] \
         [list d_ip pfet_01v8 $thin {VDD decided} undecided 0] \
         [list stop pfet_01v8 {w 2 l 0.15} {common tail} decided 0] \
         [list tail pfet_01v8 {w 2 l 0.15} {tail VDD} reset 0] \
-        [list si_p pfet_01v8 $wide {reset VDD} STROBE 0]]
-    set logic_p_left 9
+        [list sa_p pfet_01v8 $wide {strobe_b VDD} STROBE 0] \
+        [list sb_p pfet_01v8 $wide {strobe_d VDD} strobe_b 0] \
+        [list si_p pfet_01v8 $wide {reset VDD} strobe_d 0]]
+    set logic_p_left 10
     set logic_n [list \
         [list caln nfet_01v8 $thin {VSS cal_bar} CAL 0] \
         [list trim4n nfet_01v8 $thin {VSS trim4_bar} TRIM4 0] \
@@ -464,14 +471,18 @@ proc draw_nb_comp {} {
         [list trim1n nfet_01v8 $thin {VSS trim1_bar} TRIM1 0] \
         [list trim0n nfet_01v8 $thin {VSS trim0_bar} TRIM0 0] \
         [list q_n2 nfet_01v8 $thin {CMP VSS} cmp_b 0] \
-        [list q_n1 nfet_01v8 $thin {VSS CMP} latch_p 0] \
+        [list q_n3 nfet_01v8 $thin {VSS qn1} STROBE 0] \
+        [list q_n1 nfet_01v8 $thin {qn1 CMP} latch_p 0] \
         [list d_n1 nfet_01v8 $thin {VSS undecided} latch_p 0] \
         [list d_n2 nfet_01v8 $thin {undecided VSS} latch_n 0] \
-        [list qb_n1 nfet_01v8 $thin {cmp_b VSS} latch_n 0] \
+        [list qb_n1 nfet_01v8 $thin {cmp_b qbn1} latch_n 0] \
+        [list qb_n3 nfet_01v8 $thin {qbn1 VSS} STROBE 0] \
         [list qb_n2 nfet_01v8 $thin {VSS cmp_b} CMP 0] \
         [list d_in nfet_01v8 $thin {VSS decided} undecided 0] \
-        [list si_n nfet_01v8 $thin {VSS reset} STROBE 0]]
-    set logic_n_left 9
+        [list sa_n nfet_01v8 $thin {VSS strobe_b} STROBE 0] \
+        [list sb_n nfet_01v8 $thin {VSS strobe_d} strobe_b 0] \
+        [list si_n nfet_01v8 $thin {VSS reset} strobe_d 0]]
+    set logic_n_left 10
 
     # trim array, its top at y = 0
     set seg_ring [nb_comp_cell ${top}_seg pfet_g5v0d10v5 \
