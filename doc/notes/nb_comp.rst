@@ -200,73 +200,118 @@ Layout
 ------
 
 The drawn cell comes from layout/nb_comp.tcl, which places the kit's generator cells and wires
-them with plain boxes. It is 62.9 by 104.4 um (6563 um^2). One PMOS row holds the input pair, the
-latch PMOS, the NOR and SR latch PMOS, the tail and the trim inverters, and one NMOS row below it
-holds the rest. Every device keeps its own guard ring, and neighbours share the ring edge. The
-thick-oxide devices have their own n-well, since an HV well may not hold a thin device.
+them with plain boxes. It is 46.0 by 128.9 um (5927 um^2). The sizes and unit counts are
+variables at the top of the script, so a new sizing is a small edit there. Everything that
+carries a differential signal is placed about one vertical axis, and from the bottom up the cell
+holds the trim array, the input pair, the latch and the logic.
 
-The input pair is split into four nf=3 halves placed as INP, INN, INN, INP, and each latch device
-into two 0.42 um halves in the same order. Both groups have a dummy at each end with every
-terminal on its supply, and LVS drops those.
+==================== ========================================================================
+Part                 Arrangement
+==================== ========================================================================
+input pair           four 6/0.5 um nf=2 units a side, ABBA over BAAB in two thick-oxide rows,
+                     a dummy at each end of each row
+latch                each device as two 0.42 um halves, P side left of the axis and N side
+                     right, a dummy at each end; reset switches of the drains and latch nodes
+                     at the outer ends of the NMOS row
+trim array           one column of 41 units a side, the two columns mirrored about the axis,
+                     the switches outside them
+logic                strobe inverters, NOR, output latch, tail and trim inverters in one PMOS
+                     and one NMOS row; the gates on latch_p left of the axis and their
+                     mirror images on latch_n right of it
+==================== ========================================================================
 
-Wiring runs in four channels of metal2 tracks, one track a net. Metal1 drops come down from the
-sources and drains and rises go up from the gates, and metal3 links join a net's tracks in the
-different channels. The PMOS drains and the NMOS gates are in separate channels so that a drop
-and a rise can never meet. In every channel the tracks of a differential pair run the same
-length next to static nets (supplies and trim lines), and the latch links stand 6.4 um clear of
-any other link.
+Every pair unit is source, drain, source, so the unit is symmetric in itself. Every device keeps
+its own guard ring and neighbours share the ring edge. A dummy has every terminal on its supply,
+and LVS drops it. The thick-oxide rows have their own n-well, since an HV well may not hold a
+thin device.
 
-The trim array sits under the input pair. Each side is one generator column of 41 segment units
-sharing one gate poly, and beside it the switch units in groups at the same 1.06 um pitch, so each
-segment meets its own switch in its row. Empty rows between the groups and at both ends hold
-dummy segments with source tied to drain. Their gates are on the shared poly, so LVS keeps them
-and the schematic carries them as xseg_dummy_p and xseg_dummy_n (8 units a side).
+Each row has a channel of metal2 tracks above it for the gates and one below it for the sources
+and drains. Metal1 drops come down from the strips and rises go up from the gate pads. Metal3
+lines join a net's tracks in the different channels. Where a net pair sits on one side of the
+axis each (latch rows and logic), both nets share one track, P on the left and N on the right, so
+their wiring is an exact mirror image. Where the pair is interleaved (input pair, cross-coupled
+gates) the two nets take the near and the far track in turns from one channel to the next, so
+each has one near and one far track, the same neighbours and the same drops. The drain links
+are the trim columns' drain straps carried straight up on metal3 at 1.13 um either side of the
+axis, the latch links stand at 3.4 um either side, and every other line keeps 3.2 um from them.
+
+The trim columns share one gate poly a column, and the switch units sit beside them at the same
+1.06 um pitch, so each segment meets its own switch in its row. Empty rows between the bit groups
+and at both ends hold dummy segments with source tied to drain. Their gates are on the shared
+poly, so LVS keeps them and the schematic carries them as xseg_dummy_p and xseg_dummy_n (8 units a
+side).
 
 ================================ ==========================================
 Check                            Result
 ================================ ==========================================
-Magic DRC, full rules            0
-signoff drc, lvs, pex            pass (signoff/nb_comp.toml)
-signoff spec, comp_lsb <= 2 mV   fails, see below
+signoff drc (Magic and KLayout)  0 errors
+signoff lvs, pex                 pass
+signoff spec, comp_lsb <= 2 mV   pass at all three corners
 ================================ ==========================================
 
 The testbench blk_comp_lsb finds the trip point at codes 0, 16 and 31 by bisection, with the same
 strobe and sources as blk_comp, and gives the LSB from codes 0 and 31. A search that ends on the
 edge of its 80 mV window means that the comparator never decided, and then no figure is printed.
+The figures below are for the sizing with the 48/0.5 um pair and 0.77 um trim units.
 
 ================================ ====== ====== ====== ====== ====== ======
 Figure (blk_comp_lsb)            tt            slow          fast
 -------------------------------- ------------- ------------- -------------
                                  sch.   ext.   sch.   ext.   sch.   ext.
 ================================ ====== ====== ====== ====== ====== ======
-trip point at code 0 (mV)        -24.72 -30.80 -18.26 none   -31.38 -41.29
-trip point at code 16 (mV)       -0.16  5.00   -0.07  none   -0.24  7.46
-trip point at code 31 (mV)       22.66  37.72  16.94  none   28.50  51.37
-LSB (mV)                         1.528  2.210  1.135  none   1.932  2.989
+trip point at code 0 (mV)        -13.22 -18.74 -10.28 -13.52 -16.56 -23.56
+trip point at code 16 (mV)       -0.07  -0.03  -0.04  0.22   -0.16  -0.02
+trip point at code 31 (mV)       12.25  17.37  9.58   13.07  15.14  21.78
+LSB (mV)                         0.822  1.165  0.641  0.858  1.023  1.462
 ================================ ====== ====== ====== ====== ====== ======
 
 The schematic figures come from ``signoff sim signoff/nb_comp.toml blk_comp_lsb --schematic`` and
 the extracted ones from ``signoff run signoff/nb_comp.toml``.
 
-The extracted cell is too slow at the slow corner. The wiring adds about 31 fF to each drain node
-and 25 fF to each latch node, and the comparator then does not decide within the 6 ns strobe.
-With INP 5 mV above the trip point at code 16 (slow, extracted netlist with its capacitors
-scaled), latch_n crosses 0.8 V this long after STROBE rises:
+The wiring on each node, summed from the capacitors of ``signoff extract signoff/nb_comp.toml
+nb_comp``, is below. The two sides agree within 0.07 fF.
 
-==================================== ==============
-Wiring capacitance kept              delay (ns)
-==================================== ==============
-none                                 3.2
-30 %                                 4.9
-50 %                                 5.95
-all                                  no decision
-==================================== ==============
+================ ========= ========= ================================================
+Node             P (fF)    N (fF)    Largest parts
+================ ========= ========= ================================================
+drain            31.26     31.32     common 7.6, INP 3.0, n-well 2.8 in the pair rows
+latch            16.48     16.41
+common           74.3
+================ ========= ========= ================================================
 
-The same capacitance makes the trim steeper (2.2 mV at tt and 3.0 mV at fast) and leaves a
-systematic offset of 5 to 7.5 mV at code 16. A tighter drawing alone will hardly bring the slow
-corner back, because even half of the present wiring leaves almost no margin. The design
-needs a faster evaluation at slow (a wider strobe, or more current in the pair and the latch)
-or budgeted wire loads on the schematic before it is drawn again.
+The drains are still well above the 12 fF that the schematic budgets. Magic extractions of cut
+copies of the cell put 10.9 fF of each drain in the trim column, 15.8 fF in the pair rows with
+their channels and 4.6 fF in the latch rows. Most of the pair rows' share is the pair itself: the
+6 um source and drain strips and their drops run beside each other at the finger pitch, and that
+coupling is not in the schematic. The trim column's share comes from its drain strap over the
+n-well and beside the shared gate poly, and from the two straps facing each other.
+
+Drawing failures met
+--------------------
+
+Metal3 notch between stacked vias. Two VDD tracks of neighbouring channels 0.6 um apart got via2
+pads on one 0.3 um link, and the gap between the pads left a notch under the metal3 spacing
+(met3.2 in Magic, m3.2 in KLayout). Links are now 0.4 um wide.
+
+Trim wells apart. With the 0.77 um units the columns' rings became narrower, and the two thick
+n-wells at the axis ended 1.0 um apart (nwell.2a, nwell.8, hvi.5). The columns are now placed
+from the ring width, so the rings stay 0.92 um apart and the wells merge.
+
+Drain strap on metal3. Moving the trim column's drain strap from metal2 to metal3, with a via2 at
+every row, raised each drain from 27.5 to 29.0 fF (24/0.5 um pair), because the two straps then
+coupled 3.8 fF to each other. It was not kept.
+
+Empty tracks in the core channels. An empty track between every pair net and its neighbours left
+the drains unchanged at 27.5 fF and took 0.4 fF off the latch nodes (24/0.5 um pair), so it was not
+kept. Bringing the channels from 1.0 to 0.6 um off the rows took 0.6 fF off each drain and is
+kept.
+
+Earlier drawing. The first drawing held the pair, the latch and the logic in one PMOS and one
+NMOS row with tracks across the whole width. It gave 31 fF on each drain and 25 fF on each latch
+node with the 24/0.5 um pair, the two sides apart by up to 1.6 fF, a trip point of 5.0 mV (tt)
+and 7.5 mV (fast) at code 16, and no decision within the strobe at slow. The mirrored drawing
+above took the code 16 trip point of the same netlist to -0.27 mV at tt, 0.01 mV at slow and
+-0.39 mV at fast (``signoff run signoff/nb_comp.toml``).
 
 Design failures met
 -------------------
