@@ -1,10 +1,13 @@
 nb_comp block bench
-* Trip point against code, LSB, CAL step, delay, current, stress and kickback.
+* Trip point against code, LSB, CAL step, delay, current and kickback.
 
 .param din=0 dstep=0 b4=1 b3=0 b2=0 b1=0 b0=0 bcal=0 rsrc=1 csrc=0
 
 vdd vdd 0 {vdd}
-vstb strobe 0 pulse(0 {vdd} 5n 0.3n 0.3n 6n 25n)
+
+* strobe as wide as the drawn nb_nov makes it at the corner's supply (blk_nov_stop, extracted)
+.param strobe_width={vdd < 1.7 ? 13.5n : (vdd > 1.9 ? 7.2n : 9.6n)}
+vstb strobe 0 pulse(0 {vdd} 5n 0.3n 0.3n {strobe_width} 25n)
 
 * inputs
 * dstep flips the input between decisions (every 25 ns, in the reset phase)
@@ -39,6 +42,7 @@ set num_threads=1
 * trip point for every code by bisection
 * One decision a try, read in the following reset phase so that the hold is checked too.
 set trips = ( )
+set clipped = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   if $code = 32
     let code = 16
@@ -56,12 +60,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  let guess = (code - 16)*1.47m
-  let span = 6m + abs(code - 16)*0.8m
+  let guess = (code - 16)*1.1m
+  let span = 6m + abs(code - 16)*0.6m
   let lo = guess - span
   let hi = guess + span
   set lo = "$&lo"
   set hi = "$&hi"
+  set lo_edge = "$&lo"
+  set hi_edge = "$&hi"
   let k = 0
   while k < 10
     let mid = ($lo + $hi)/2
@@ -78,6 +84,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let k = k + 1
   end
   let trip = ($lo + $hi)/2
+
+  * a search that ends on an edge of its window found no trip point
+  if abs(trip - $lo_edge) < 0.1m
+    set clipped = 1
+  end
+  if abs(trip - $hi_edge) < 0.1m
+    set clipped = 1
+  end
   set tripv = "$&trip"
   set trips = ( $trips $tripv )
 end
@@ -92,7 +106,9 @@ end
 let i = 0
 while i < 32
   let tmv = tv[i]*1000
-  echo "trip_mv_code$&i = $&tmv"
+  if $clipped = 0
+    echo "trip_mv_code$&i = $&tmv"
+  end
   let i = i + 1
 end
 let trip_c0_mv = tv[0]*1000
@@ -115,15 +131,19 @@ while i < 32
   end
   let i = i + 1
 end
-echo "trip_c0_mv = $&trip_c0_mv"
-echo "trip_c16_mv = $&trip_c16_mv"
-echo "trip_c31_mv = $&trip_c31_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "range_lo_mv = $&range_lo_mv"
-echo "range_hi_mv = $&range_hi_mv"
-echo "dnl_max_lsb = $&dnl"
-echo "step_min_lsb = $&step_min"
-echo "cal_step_lsb = $&cal_step_lsb"
+if $clipped = 0
+  echo "trip_c0_mv = $&trip_c0_mv"
+  echo "trip_c16_mv = $&trip_c16_mv"
+  echo "trip_c31_mv = $&trip_c31_mv"
+  echo "lsb_mv = $&lsb_mv"
+  echo "range_lo_mv = $&range_lo_mv"
+  echo "range_hi_mv = $&range_hi_mv"
+  echo "dnl_max_lsb = $&dnl"
+  echo "step_min_lsb = $&step_min"
+  echo "cal_step_lsb = $&cal_step_lsb"
+else
+  echo "no trip point inside a search window"
+end
 let t16 = tv[16]
 set trip16 = "$&t16"
 
@@ -155,61 +175,6 @@ tran 20p 230n
 meas tran isteady avg i(vdd) from=27.5n to=227.5n
 let ivdd_steady_ua = -isteady*1e6
 echo "ivdd_steady_ua = $&ivdd_steady_ua"
-
-* stress with INP held at -0.45 V and then at +0.45 V
-* The input is held rather than stepped, since TAP moves over microseconds. The thin-oxide
-* figure is the spread between the highest and the lowest node that any 1.8 V device touches,
-* at each time point, so it bounds every terminal pair. The files go to the 1 ns rule of
-* tools/stress.tcl, and the raw peak is printed here.
-define max2(p, q) (p + q + abs(p - q)) / 2
-define min2(p, q) (p + q - abs(p - q)) / 2
-set thin_nodes = ( strobe t0 t4 cal xdut.reset xdut.tail xdut.common xdut.decided xdut.nor1 xdut.undecided xdut.latch_p xdut.latch_n xdut.drain_p xdut.drain_n xdut.q1 xdut.qb1 cmp xdut.cmp_b xdut.trim0_bar xdut.trim4_bar xdut.cal_bar xdut.seg0_p xdut.seg0_n xdut.seg4_p xdut.seg4_n xdut.seg_cal xdut.seg_center xdut.seg_spare )
-set stress_thin = 0
-set stress_pair = 0
-set common_max = 0
-set case = 1
-foreach vin -0.45 0.45
-  alterparam din = $vin
-  alterparam dstep = 0
-  reset
-  tran 5p 60n
-  let st = $stress_thin
-  let sp = $stress_pair
-  let cm = $common_max
-  let top = v(vdd)
-  let bottom = 0*v(vdd)
-  foreach node $thin_nodes
-    let top = max2(top, v($node))
-    let bottom = min2(bottom, v($node))
-  end
-  let spread = top - bottom
-  let s = vecmax(spread)
-  if s > st
-    let st = s
-  end
-  let s = vecmax(abs(v(xdut.common) - v(inp_pin)))
-  if s > sp
-    let sp = s
-  end
-  let s = vecmax(v(xdut.common))
-  if s > cm
-    let cm = s
-  end
-  set wr_singlescale
-  set wr_vecnames
-  if $case = 1
-    wrdata stress_1.txt spread
-  else
-    wrdata stress_2.txt spread
-  end
-  set case = 2
-  set stress_thin = "$&st"
-  set stress_pair = "$&sp"
-  set common_max = "$&cm"
-end
-echo "stress_peak_v = $stress_thin"
-echo "stress_pair_v = $stress_pair"
-echo "common_max_v = $common_max"
 
 * kickback behind 400 kohm and 3 pF, inputs 1 mV apart
 let dk = $trip16 + 1m

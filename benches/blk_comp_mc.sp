@@ -4,7 +4,10 @@ nb_comp offset over mismatch samples
 .param din=0 dstep=0 b4=1 b3=0 b2=0 b1=0 b0=0 bcal=0 rsrc=1 csrc=0
 
 vdd vdd 0 {vdd}
-vstb strobe 0 pulse(0 {vdd} 5n 0.3n 0.3n 6n 25n)
+
+* strobe as wide as the drawn nb_nov makes it at the corner's supply (blk_nov_stop, extracted)
+.param strobe_width={vdd < 1.7 ? 13.5n : (vdd > 1.9 ? 7.2n : 9.6n)}
+vstb strobe 0 pulse(0 {vdd} 5n 0.3n 0.3n {strobe_width} 25n)
 
 * inputs
 * dstep flips the input between decisions (every 25 ns, in the reset phase)
@@ -56,7 +59,13 @@ while k < 12
   let k = k + 1
 end
 let trip_mv = ($lo + $hi)/2*1000
-echo "trip_c16_mv = $&trip_mv"
+
+* a search that ends on an edge of its window found no trip point
+if abs(trip_mv) < 39.9
+  echo "trip_c16_mv = $&trip_mv"
+else
+  echo "no trip point inside the search window"
+end
 .endc
 
 .end

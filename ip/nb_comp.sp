@@ -45,31 +45,31 @@ xrs4 latch_n reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * trim segments
 * Each bit moves 2^k unit segments from the INN side to the INP side, so a code step moves
-* two units and the trip point rises by one LSB. The unit length of 0.77 um sets the LSB at
-* about 1.3 mV at fast with the drawn wiring, where the step is steepest.
+* two units and the trip point rises by one LSB. The unit length of 0.72 um sets the LSB at
+* about 1.4 mV at fast with the drawn wiring, where the step is steepest.
 * Units are repeated with m= rather than nf= so that every unit has the same diffusion,
 * and mult= gives the kit's mismatch the same count.
 * The center unit puts code 16 at zero, CAL adds one more unit (half an LSB) on the INN
 * side, and the spare pair matches the drain load of those two on the INP side.
-xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
-xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
-xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
-xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2
-xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg0_p drain_p INP seg0_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg0_n drain_n INN seg0_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg1_p drain_p INP seg1_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg1_n drain_n INN seg1_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
+xseg2_p drain_p INP seg2_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg2_n drain_n INN seg2_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=4 mult=4
+xseg3_p drain_p INP seg3_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg3_n drain_n INN seg3_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg4_p drain_p INP seg4_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg4_n drain_n INN seg4_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=16 mult=16
+xseg_center drain_n INN seg_center VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg_cal drain_n INN seg_cal VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2
+xseg_spare drain_p INP seg_spare VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=2 mult=2
 
 * dummy segments
 * The gap rows of the drawn trim array hold one unit each, with its source on its drain.
 * Their gates share the column's poly, so they load INP and INN and stay in the netlist.
-xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
-xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.77 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_p drain_p INP drain_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
+xseg_dummy_n drain_n INN drain_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.72 ad=0.122 as=0.122 pd=2 ps=2 m=8 mult=8
 
 * segment switches
 * in the source, so a switched unit leaves the drain load unchanged
@@ -105,16 +105,21 @@ xical_n cal_bar CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * Each side is an AOI21: a latch node sets CMP only while STROBE is high, and during
 * the reset phase the pair is a plain cross-coupled hold. At the reset edge the losing
 * latch node can take charge from its drain, and this keeps that bump out of CMP.
+* The 0.42/0.5 um leak on qn1 and qbn1 brings them back to ground after STROBE falls. Without
+* it the footer's channel charge left them near -0.2 V for the whole reset phase, 2.12 V
+* across xq_n1 at fast.
 xq_p1 q1 latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_p3 q1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_p2 CMP cmp_b q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xq_n1 CMP latch_p qn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xq_n3 qn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xq_n4 qn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2 ps=2
 xq_n2 CMP cmp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_p1 qb1 latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_p3 qb1 STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_p2 cmp_b CMP qb1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xqb_n1 cmp_b latch_n qbn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xqb_n3 qbn1 STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xqb_n4 qbn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2 ps=2
 xqb_n2 cmp_b CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 .ends nb_comp

@@ -6,7 +6,7 @@
 set nb_comp_pair {w 6 l 0.5 nf 2}
 set nb_comp_dummy {w 6 l 0.5 nf 1}
 set nb_comp_half {w 0.42 l 0.15}
-set nb_comp_unit {w 0.42 l 0.77}
+set nb_comp_unit {w 0.42 l 0.72}
 
 # wiring
 set nb_comp_pitch 0.6
@@ -462,7 +462,6 @@ proc draw_nb_comp {} {
         [list sa_p pfet_01v8 $wide {strobe_b VDD} STROBE 0] \
         [list sb_p pfet_01v8 $wide {strobe_d VDD} strobe_b 0] \
         [list si_p pfet_01v8 $wide {reset VDD} strobe_d 0]]
-    set logic_p_left 10
     set logic_n [list \
         [list caln nfet_01v8 $thin {VSS cal_bar} CAL 0] \
         [list trim4n nfet_01v8 $thin {VSS trim4_bar} TRIM4 0] \
@@ -471,18 +470,25 @@ proc draw_nb_comp {} {
         [list trim1n nfet_01v8 $thin {VSS trim1_bar} TRIM1 0] \
         [list trim0n nfet_01v8 $thin {VSS trim0_bar} TRIM0 0] \
         [list q_n2 nfet_01v8 $thin {CMP VSS} cmp_b 0] \
+        [list q_n4 nfet_01v8 {w 0.42 l 0.5} {VSS qn1} VDD 0] \
         [list q_n3 nfet_01v8 $thin {VSS qn1} STROBE 0] \
         [list q_n1 nfet_01v8 $thin {qn1 CMP} latch_p 0] \
         [list d_n1 nfet_01v8 $thin {VSS undecided} latch_p 0] \
         [list d_n2 nfet_01v8 $thin {undecided VSS} latch_n 0] \
         [list qb_n1 nfet_01v8 $thin {cmp_b qbn1} latch_n 0] \
         [list qb_n3 nfet_01v8 $thin {qbn1 VSS} STROBE 0] \
+        [list qb_n4 nfet_01v8 {w 0.42 l 0.5} {qbn1 VSS} VDD 0] \
         [list qb_n2 nfet_01v8 $thin {VSS cmp_b} CMP 0] \
         [list d_in nfet_01v8 $thin {VSS decided} undecided 0] \
         [list sa_n nfet_01v8 $thin {VSS strobe_b} STROBE 0] \
         [list sb_n nfet_01v8 $thin {VSS strobe_d} strobe_b 0] \
         [list si_n nfet_01v8 $thin {VSS reset} strobe_d 0]]
-    set logic_n_left 10
+
+    # The logic rows are placed so that the first gate on latch_n starts at the axis, which
+    # keeps the two latch nets' shared tracks apart.
+    foreach name {logic_p logic_n} {
+        set ${name}_left [lsearch -index 4 [set $name] latch_n]
+    }
 
     # trim array, its top at y = 0
     set seg_ring [nb_comp_cell ${top}_seg pfet_g5v0d10v5 \
