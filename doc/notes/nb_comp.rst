@@ -200,7 +200,7 @@ Layout
 ------
 
 The drawn cell comes from layout/nb_comp.tcl, which places the kit's generator cells and wires
-them with plain boxes. It is 46.0 by 128.9 um (5927 um^2). The sizes and unit counts are
+them with plain boxes. It is 46.0 by 129.5 um (5955 um^2). The sizes and unit counts are
 variables at the top of the script, so a new sizing is a small edit there. Everything that
 carries a differential signal is placed about one vertical axis, and from the bottom up the cell
 holds the trim array, the input pair, the latch and the logic.
@@ -247,12 +247,15 @@ Check                            Result
 signoff drc (Magic and KLayout)  0 errors
 signoff lvs, pex                 pass
 signoff spec, comp_lsb <= 2 mV   pass at all three corners
+other spec rows                  DNL passes, six rows fail, see below
 ================================ ==========================================
 
 The testbench blk_comp_lsb finds the trip point at codes 0, 16 and 31 by bisection, with the same
 strobe and sources as blk_comp, and gives the LSB from codes 0 and 31. A search that ends on the
 edge of its 80 mV window means that the comparator never decided, and then no figure is printed.
-The figures below are for the sizing with the 48/0.5 um pair and 0.77 um trim units.
+The figures below are for the sizing with the 48/0.5 um pair and 0.77 um trim units. The
+present 0.72 um units give an extracted LSB of 1.298, 0.935 and 1.656 mV at tt, slow and fast,
+with the code 16 trip point at -0.05, 0.17 and -0.05 mV (``signoff run signoff/nb_comp.toml``).
 
 ================================ ====== ====== ====== ====== ====== ======
 Figure (blk_comp_lsb)            tt            slow          fast
@@ -274,10 +277,31 @@ nb_comp``, is below. The two sides agree within 0.07 fF.
 ================ ========= ========= ================================================
 Node             P (fF)    N (fF)    Largest parts
 ================ ========= ========= ================================================
-drain            31.26     31.32     common 7.6, INP 3.0, n-well 2.8 in the pair rows
-latch            16.48     16.41
-common           74.3
+drain            31.28     31.34     common 7.6, INP 3.0, n-well 2.8 in the pair rows
+latch            16.58     16.52
+common           74.5
 ================ ========= ========= ================================================
+
+The rows of the drawn cell, from ``signoff run signoff/nb_comp.toml`` on the extracted netlist
+(40 fixed-seed samples for the offset), are below. Every failing row is on the pending list.
+
+================================ ============ ================================= ========
+Row                              Limit        Extracted                         Result
+================================ ============ ================================= ========
+comp_lsb (tt, slow, fast)        2.0 mV       1.298, 0.935, 1.656 mV            pass
+comp_lsb_fine (blk_comp)         1.5 mV       1.298, 0.935, 1.656 mV            fail
+comp_dnl                         0.5 LSB      0.079, 0.035, 0.076 LSB           pass
+comp_offset_mean (tt)            1 mV         -1.29 mV                          fail
+comp_offset_sigma (tt)           5 mV         5.40 mV                           fail
+comp_delay (slow)                0.5          0.98 of the 13.5 ns strobe        fail
+comp_stress (fast)               1.98 V       2.018 V                           fail
+comp_current (tt)                5 uA         28.7 uA (schematic 9.2 uA)        fail
+================================ ============ ================================= ========
+
+The mean offset over 40 samples has about 0.85 mV of sampling spread at this sigma, and the
+code 16 trip point without mismatch is -0.05 mV, so that row is close to what 40 samples can
+resolve. The delay and the current follow the wiring, which is charged every decision (about
+510 fF over all nodes).
 
 The drains are still well above the 12 fF that the schematic budgets. Magic extractions of cut
 copies of the cell put 10.9 fF of each drain in the trim column, 15.8 fF in the pair rows with
@@ -288,6 +312,19 @@ n-well and beside the shared gate poly, and from the two straps facing each othe
 
 Drawing failures met
 --------------------
+
+Logic rows centred by count. The logic rows were placed from a fixed count of devices left of
+the axis. When the leak devices were added on the left, d_n1 moved right of the axis, and since
+latch_p and latch_n share a track there (P left, N right), the two latch nodes were shorted and LVS
+failed. The script now finds the first gate on latch_n and puts the axis in front of it.
+
+Latch gates in the latch rows. Moving the NOR and output latch devices that take a latch node
+(d_p1, d_p2, q_p1, qb_p1, q_n1, qb_n1, d_n1, d_n2) into the latch rows shortened the latch links
+from about 47 um to 12 um. The latch nodes only went from 16.5 to 15.6 fF and the drains rose
+from 31.3 to 32.3 fF, because the extra strips and tracks in the latch channels took most of the
+gain. The slow decision at 0.5 mV went from 13.9 to 12.5 ns with CMP rising, but with CMP falling it
+no longer decided within the strobe (blk_comp_delay of branch comp, slow, extracted). It was not
+kept.
 
 Metal3 notch between stacked vias. Two VDD tracks of neighbouring channels 0.6 um apart got via2
 pads on one 0.3 um link, and the gap between the pads left a notch under the metal3 spacing
