@@ -539,3 +539,54 @@ made no whole-circuit run.
        can read differently than in Icarus. The closed loop needs a trace of CMP, the clock and
        RDY around 6 us.
      - make ivdd-cells, development run. Listed as ivdd_closed_loop.
+
+Drawn comparator and plate driver in the rows
+---------------------------------------------
+
+These cases come from a review of the landed design with the whole drawn core at the corners. It
+read the netlists, benches, logic, layout scripts, configurations and notes, and ran the whole of CI,
+the rail bench at slow with all four drawn cells extracted, and the drawn comparator alone over 40
+fixed-seed samples a corner. The results in the last column come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, result
+   * - R1
+     - The rail, top, ivdd and model rows simulate nb_comp and nb_nov as schematics. The drawn
+       comparator alone, extracted, showed several mV of systematic offset, made no decision at
+       slow within a 6 ns strobe, and had an LSB of 2.21, 1.44 and 2.99 mV at tt, slow and fast.
+     - the binding rows are not on the drawn core
+     - nb_comp resized (48/0.5 um pair, 0.72 um trim units, output latch gated by STROBE) and
+       redrawn mirrored about one axis with the pair as ABBA over BAAB, so the two sides' wiring
+       agrees within 0.07 fF. nb_nov clocks its toggle flop from a tap on the delay line, 2 to
+       3 ns before the strobe ends. The rows still simulate the two schematics, because with both
+       cells extracted the supply current at tt read 61.4 uA (the earlier comparator drawing) and
+       68.1 uA (the new one) against 40 uA. The drawn comparator's wiring (31 fF a drain, 75 fF
+       on the common source) is charged on every decision.
+     - signoff/nb_comp.toml, extracted: code-16 trip point -0.05 mV at tt, comp_lsb 1.30, 0.94
+       and 1.66 mV. Rail at slow with all four cells extracted (development run): mean -1.2041 V,
+       ripple 4.92 mV, start-up 10.47 us. The ivdd runs above are development runs at tt. Listed
+       as namib_schematic_cells and under nb_comp in signoff/pending.
+   * - R2
+     - A whole-circuit run with all four cells extracted took 1.6 to 1.9 times as long as with
+       two, and CI already took 55 minutes on 8 cores.
+     - CI cannot carry the extracted core
+     - Parallel fingers of the extracted cells are folded into one kit device with m and mult
+       (tools/merge_fingers.tcl, make merged), which keeps the nominal netlist and gives the
+       mismatch the group's area. A model fault that would shorten the start-up was tried and
+       failed (doc/notes/simulation_cost.rst).
+     - Rail at slow: 1498 s of CPU with all four cells as extracted, 1015 s folded, against
+       930 s with two. CI wall and CPU time in the README.
+   * - R8
+     - The model's comparator parameters came from a comparator with a 6 ns strobe.
+     - the model leaves the design
+     - The model bench's comparator run uses the strobe that the drawn nb_nov makes at each
+       corner (13.5, 9.6 and 7.2 ns at slow, tt and fast). It simulates the comparator that the
+       rows simulate, which is the schematic until R1 closes.
+     - model.startup_err_pct in CI.

@@ -82,7 +82,7 @@ The datasheet (doc/datasheet.rst) gives the same figures with the runs that made
 ## Set-up
 
 ```
-make            # logic for d_cosim, the drawn core into build/layout, the locked limits compared
+make            # logic for d_cosim, the drawn core into build/layout, its folded netlists, the locked limits compared
 make test       # own tests, signoff run on every configuration, open items
 make plots      # doc/layout_*.png from the drawn core
 make datasheet  # doc/plot_*.png for doc/datasheet.rst, from runs at tt and slow
@@ -115,7 +115,7 @@ Icarus Verilog 13, Yosys, OpenROAD, Magic, netgen, KLayout and signoff on PATH.
 | Magic | the drawn core (layout/core.tcl), and signoff's extraction |
 | netgen, KLayout | used by signoff for LVS and DRC; KLayout also renders the layout plots |
 | signoff | the project's sign-off; only SIGNOFF PASS, its last line, is signed off |
-| tclsh with tcllib | measurement scripts and their tests |
+| tclsh with tcllib | measurement scripts and their tests, and tools/merge_fingers.tcl, which folds the parallel fingers of each extracted cell into one kit device for the whole-circuit rows (doc/notes/simulation_cost.rst) |
 | SKY130 (sky130A under PDK_ROOT) | sky130_fd_pr devices, Magic's device generators and the sky130_fd_sc_hd cells' SPICE |
 
 ## CPU time
