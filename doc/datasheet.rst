@@ -179,32 +179,32 @@ simulated. "Core partly extracted" means nb_ls and nb_pump from their extracted 
 other block, nb_nov and nb_comp included, from its schematic with wire loads. sign-off's own table
 labels these rows "schematic", because the netlist is not wholly extracted.
 
-The run for every figure below is the clean-clone CI of commit 19080fe (``make test``,
+The run for every figure below is the clean-clone CI of commit fda8f31 (``make test``,
 configuration signoff/namib.toml, the bench named in the row).
 
 .. csv-table:: Specification rows
    :header: "Row", "Limit", "tt", "slow", "fast", "Netlist", "Bench", "Status"
    :widths: 24 12 12 12 12 12 8 8
 
-   "Mean rail after trim (V), over mismatch", "-1.225 to -1.175", "-1.2086 (-1.2085 to -1.2039)", "-1.2053 (-1.2066 to -1.2030)", "-1.2118 (-1.2142 to -1.2069)", "core partly extracted", "rail", "met, see note 1"
-   "Rail error at mid trim code (mV), printed only", "none", "8.86 (0.34 to 41.73)", "4.88 (1.93 to 36.39)", "12.51 (0.43 to 47.11)", "core partly extracted", "rail", "printed"
-   "Start-up, EN to within 5 % with calibration done (us)", "20", "7.16 (7.08 to 7.21)", "10.04 (9.86 to 10.71)", "5.96 (5.96 to 5.98)", "core partly extracted", "rail", "met"
-   "Ripple at 5 uA (mV p-p)", "10", "5.32 (5.25 to 7.18)", "3.93 (2.94 to 4.38)", "6.58 (6.03 to 9.26)", "core partly extracted", "rail", "met on the nominal runs, see note 1"
-   "Pump spur at ANT into 50 ohm (dBm)", "-90", "-115.3", "-120.4", "-111.0", "model", "model", "met"
+   "Mean rail after trim (V), over mismatch", "-1.225 to -1.175", "-1.2098 (-1.2141 to -1.2098)", "-1.2082 (-1.2107 to -1.2072)", "-1.2162 (-1.2162 to -1.2146)", "core partly extracted", "rail", "met, see note 1"
+   "Rail error at mid trim code (mV), printed only", "none", "12.22 (4.37 to 30.33)", "7.35 (0.84 to 22.53)", "16.27 (7.79 to 37.81)", "core partly extracted", "rail", "printed"
+   "Start-up, EN to within 5 % with calibration done (us)", "20", "7.16 (7.11 to 7.23)", "10.03 (9.91 to 10.76)", "5.96 (5.96 to 5.98)", "core partly extracted", "rail", "met"
+   "Ripple at 5 uA (mV p-p)", "10", "5.21 (4.85 to 6.71)", "4.16 (3.87 to 5.05)", "5.52 (5.35 to 6.43)", "core partly extracted", "rail", "met on the nominal runs, see note 1"
+   "Pump spur at ANT into 50 ohm (dBm)", "-90", "-114.5", "-120.4", "-110.9", "model", "model", "met"
    "Insertion loss at 1.9 GHz (dB)", "1.0 at slow", "0.60, not judged", "0.61 (-40 C), 0.80 (85 C)", "0.65, not judged", "schematic", "switch", "met"
    "Isolation at 1.9 GHz (dB)", "20", "44.6", "43.8 (-40 C), 41.8 (85 C)", "43.9", "schematic", "switch", "met"
-   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "29.4 (27.2 analog, 2.2 logic)", "not judged", "not judged", "core partly extracted, logic on cells", "ivdd", "met, see note 2"
+   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "31.7 (29.6 analog, 2.2 logic)", "not judged", "not judged", "core partly extracted, logic on cells", "ivdd", "met, see note 2"
    "H3 at +10 dBm, 0.9 GHz (dBc), stretch", "-50", "-81.2", "-79.3", "-81.4", "schematic", "h3", "met"
    "Isolation at 0.9 GHz (dB), stretch", "30", "51.0", "50.2 (-40 C), 48.2 (85 C)", "50.3", "schematic", "switch", "met"
-   "Calibration done before RDY (ns)", "0 or more", "342", "514", "271", "core partly extracted", "top", "met"
+   "Calibration done before RDY (ns)", "0 or more", "396", "518", "298", "core partly extracted", "top", "met"
    "Plate edges with EN low (count)", "0", "0", "0", "0", "core partly extracted", "top", "met"
-   "Rail while held off (mV)", "10", "11.28", "13.64", "8.96", "core partly extracted", "top", "**unmet** at tt and slow, see note 3"
+   "Rail while held off (mV)", "10", "11.32", "13.70", "8.99", "core partly extracted", "top", "**unmet** at tt and slow, see note 3"
    "Stress on any 1.8 V device, 1 ns or longer (V)", "1.98", "1.80", "1.62", "1.98", "core partly extracted", "top", "met, at the limit at fast"
    "RF stress on any 1.8 V device, raw peak (V)", "1.98", "1.814", "1.661", "1.911", "schematic", "h3", "met"
    "Both arms of a throw on (ns)", "0", "0", "0", "0", "core partly extracted", "top", "met"
-   "Whole circuit, rail error, typical corner (mV)", "25", "8.8", "not judged", "not judged", "core partly extracted", "top", "met"
-   "Whole circuit, rail error, every corner (mV)", "25", "8.8", "7.9", "12.3", "core partly extracted", "top", "met"
-   "Model start-up against transistors (%)", "10", "1.48", "2.33", "0.51", "model and whole circuit", "model", "met"
+   "Whole circuit, rail error, typical corner (mV)", "25", "9.7", "not judged", "not judged", "core partly extracted", "top", "met"
+   "Whole circuit, rail error, every corner (mV)", "25", "9.7", "7.4", "16.5", "core partly extracted", "top", "met"
+   "Model start-up against transistors (%)", "10", "1.79", "2.29", "0.48", "model and whole circuit", "model", "met"
    "Logic self-checking bench (failures)", "0", "0", "not run", "not run", "logic (Icarus)", "logic", "met"
    "Unknown outputs after reset (count)", "0", "0", "not run", "not run", "logic (Icarus)", "logic", "met"
    "Flow routing violations (count)", "0", "0", "not run", "not run", "flow", "flow", "met"
@@ -219,17 +219,18 @@ fast (ff, 1.95 V, 100 C) Liberty corners and reports the worst of the two.
 Notes on the table:
 
 1. The specification holds the mean rail and the ripple on the extracted core. In this run nb_nov
-   and nb_comp were simulated from their schematics, because with all four drawn cells extracted a
-   whole-circuit run takes about twice as long. A development rail run at slow with all four cells
-   extracted gave a ripple of 11.87 mV, which misses the 10 mV limit (mean -1.2083 V, start-up
-   10.57 us). Its cause has not been traced, so the ripple on the fully extracted core is unmet.
+   and nb_comp were simulated from their schematics. A development rail run at slow with all four
+   drawn cells extracted met its rows (mean -1.2041 V, ripple 4.92 mV, start-up 10.47 us), but with
+   both cells extracted the supply current at tt read 61.4 to 68.1 uA against 40 uA, because the
+   drawn comparator charges its wiring on every decision (doc/notes/simulation_cost.rst). The rows
+   on the fully extracted core are therefore open.
 2. The figure is the sum of two runs at tt in the ivdd bench: the analog IP with the logic
-   co-simulated in Icarus (27.2 uA), and the routed, clock-gated logic alone on the kit's
+   co-simulated in Icarus (29.6 uA), and the routed, clock-gated logic alone on the kit's
    transistor-level cells in settled regulation with CMP changing after every clock edge (2.2 uA).
    The closed loop with the cells in place of the co-simulated logic (``make ivdd-cells``, about
    40 minutes) is not part of CI, and its last development run showed RDY rising early on cells
    (signoff/pending, ivdd_closed_loop).
-3. On a supply ramp VNEG rises by up to 13.6 mV before the thick-oxide clamp conducts,
+3. On a supply ramp VNEG rises by up to 13.7 mV before the thick-oxide clamp conducts,
    because the deep n-wells under the VNEG p-wells couple the ramp into the rail. A supply fall
    with EN low no longer pulls VNEG down, since the plates now rest at VSS.
 
@@ -241,8 +242,14 @@ The drawn cells are also judged alone, extracted, in their own configurations of
 
    "nb_ls", "Level-shifter delay (ns)", "50", "7.43", "7.53", "7.21", "met"
    "nb_pump", "Pump k at -1.14 V (uA/V)", "30 at slow", "not judged", "32.8", "not judged", "met"
-   "nb_nov", "Last plate edge after EN falls (ns)", "10", "2.63", "3.83", "2.03", "met"
-   "nb_comp", "Trim LSB (mV)", "2.0", "2.21", "1.44", "2.99", "**unmet** at tt and fast"
+   "nb_nov", "Last plate edge after EN falls (ns)", "10", "2.73", "4.08", "2.13", "met"
+   "nb_nov", "Plate swap after the clock edge, decision at half the strobe (ns)", "25", "11.5", "19.4", "9.1", "met"
+   "nb_comp", "Trim LSB (mV)", "2.0", "1.30", "0.94", "1.66", "met"
+   "nb_comp", "Trim LSB, budget (mV)", "1.5", "1.30", "0.94", "1.66", "**unmet** at fast"
+   "nb_comp", "Mean offset at code 16, 40 samples (mV)", "within 1", "-1.29", "not judged", "not judged", "**unmet**"
+   "nb_comp", "Offset sigma at code 16, 40 samples (mV)", "5", "5.40", "not judged", "not judged", "**unmet**"
+   "nb_comp", "Decision at 0.5 mV, fraction of the strobe", "0.5 at slow", "not judged", "0.98", "not judged", "**unmet**"
+   "nb_comp", "Supply current at 40 M decisions/s (uA)", "5 at tt", "28.7", "not judged", "not judged", "**unmet**"
 
 Waveforms
 ---------

@@ -38,7 +38,7 @@ rail spectrum for the spur at ANT. The logic has a self-checking Icarus testbenc
 
 ## Results
 
-The table comes from the last `make test` on a clean clone (signoff/namib.toml, commit 19080fe).
+The table comes from the last `make test` on a clean clone (signoff/namib.toml, commit fda8f31).
 The whole-circuit figures were simulated with nb_ls and nb_pump extracted from their layouts and
 every other block as its schematic with wire loads. nb_nov and nb_comp are drawn too, but the rows
 simulate their schematics (see signoff/pending, namib_schematic_cells). The rail figures span the
@@ -48,22 +48,22 @@ command benches in the same run. Rows that are not met stand in signoff/pending 
 
 | figure | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| mean rail after trim (V), 7 runs a corner | -1.225 to -1.175 | -1.2086 to -1.2039 | -1.2066 to -1.2030 | -1.2142 to -1.2069 | nb_ls, nb_pump extracted |
-| pre-trim rail error (mV), printed only | none | 0.3 to 41.7 | 1.9 to 36.4 | 0.4 to 47.1 | nb_ls, nb_pump extracted |
-| start-up, EN to within 5 % with calibration done (us) | 20 | 7.16 (7.08 to 7.21) | 10.04 (9.86 to 10.71) | 5.96 (5.96 to 5.98) | nb_ls, nb_pump extracted |
-| ripple at 5 uA (mV p-p), nominal (samples) | 10 | 5.32 (5.25 to 7.18) | 3.93 (2.94 to 4.38) | 6.58 (6.03 to 9.26) | nb_ls, nb_pump extracted |
-| pump spur at ANT into 50 ohm (dBm) | -90 | -115.3 | -120.4 | -111.0 | model |
-| model start-up against transistors (%) | 10 | 1.48 | 2.33 | 0.51 | model and whole circuit |
-| supply current in regulation (uA) | 40 | 29.4 (27.2 analog, 2.2 logic) | - | - | nb_ls, nb_pump extracted; logic alone on sc_hd transistors |
+| mean rail after trim (V), 7 runs a corner | -1.225 to -1.175 | -1.2141 to -1.2098 | -1.2107 to -1.2072 | -1.2162 to -1.2146 | nb_ls, nb_pump extracted |
+| pre-trim rail error (mV), printed only | none | 4.4 to 30.3 | 0.8 to 22.5 | 7.8 to 37.8 | nb_ls, nb_pump extracted |
+| start-up, EN to within 5 % with calibration done (us) | 20 | 7.16 (7.11 to 7.23) | 10.03 (9.91 to 10.76) | 5.96 (5.96 to 5.98) | nb_ls, nb_pump extracted |
+| ripple at 5 uA (mV p-p), nominal (samples) | 10 | 5.21 (4.85 to 6.71) | 4.16 (3.87 to 5.05) | 5.52 (5.35 to 6.43) | nb_ls, nb_pump extracted |
+| pump spur at ANT into 50 ohm (dBm) | -90 | -114.5 | -120.4 | -110.9 | model |
+| model start-up against transistors (%) | 10 | 1.79 | 2.29 | 0.48 | model and whole circuit |
+| supply current in regulation (uA) | 40 | 31.7 (29.6 analog, 2.2 logic) | - | - | nb_ls, nb_pump extracted; logic alone on sc_hd transistors |
 | IL at 1.9 GHz (dB) | 1.0 at slow | 0.60 | 0.61 (-40 C), 0.80 (85 C) | 0.65 | schematic |
 | isolation at 1.9 GHz (dB) | 20 | 44.6 | 43.8 (-40 C), 41.8 (85 C) | 43.9 | schematic |
 | isolation at 0.9 GHz (dB), stretch | 30 | 51.0 | 50.2 | 50.3 | schematic |
 | H3 at +10 dBm, 0.9 GHz (dBc), stretch | -50 | -81.2 | -79.3 | -81.4 | schematic |
 | RF stress, raw peak (V) | 1.98 | 1.814 | 1.661 | 1.911 | schematic |
-| whole circuit, rail error (mV) | 25 | 8.8 | 7.9 | 12.3 | nb_ls, nb_pump extracted |
-| calibration before RDY (ns) | 0 or more | 342 | 514 | 271 | nb_ls, nb_pump extracted |
+| whole circuit, rail error (mV) | 25 | 9.7 | 7.4 | 16.5 | nb_ls, nb_pump extracted |
+| calibration before RDY (ns) | 0 or more | 396 | 518 | 298 | nb_ls, nb_pump extracted |
 | plate edges with EN low | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
-| rail while held off (mV) | 10 | 11.28 | 13.64 | 8.96 | nb_ls, nb_pump extracted; pending |
+| rail while held off (mV) | 10 | 11.32 | 13.70 | 8.99 | nb_ls, nb_pump extracted; pending |
 | stress over 1 ns (V) | 1.98 | 1.80 | 1.62 | 1.98 | nb_ls, nb_pump extracted |
 | both arms of a throw on (ns) | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | - | - | Icarus, logic inside the model |
@@ -75,8 +75,12 @@ the kit's cells in settled regulation (about 1.4 uA) to the analog IP's current 
 Icarus. The closed loop with the cells in place of the co-simulated logic (`make ivdd-cells`) runs
 outside CI and has an open finding (signoff/pending, ivdd_closed_loop).
 
-The drawn cells' own rows come from their configurations in the same run: nb_ls delay 7.2 to 7.5 ns (limit 50 ns), nb_pump
-k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after EN falls 2.0 to 3.8 ns (limit 10 ns), nb_comp LSB 2.21, 1.44 and 2.99 mV at tt, slow and fast (limit 2.0 mV, missed at tt and fast), all extracted.
+The drawn cells' own rows come from their configurations in the same run, all extracted: nb_ls delay
+7.2 to 7.5 ns (limit 50 ns), nb_pump k at slow 32.8 uA/V (at least 30), nb_nov last plate edge after
+EN falls 2.1 to 4.1 ns (limit 10 ns), nb_nov plate swap for a decision at half the strobe 11.5, 19.4
+and 9.1 ns after the clock edge at tt, slow and fast (limit 25 ns), nb_comp LSB
+1.30, 0.94 and 1.66 mV at tt, slow and fast (2.0 mV met; the 1.5 mV budget missed at fast). The
+drawn nb_comp misses its offset, delay, stress and current rows, which stand in signoff/pending.
 The datasheet (doc/datasheet.rst) gives the same figures with the runs that made them.
 
 ## Set-up
@@ -136,10 +140,12 @@ other configurations ran alongside.
 | ivdd_cells (make ivdd-cells, not in CI) | to 3.5 us after RDY, tt, routed logic on the kit's cells in the loop | about 40 minutes |
 
 signoff runs the mismatch samples and the rail, model, switch and ivdd runs before the top runs, so
-the top bench starts about 22 minutes into the namib run, and the model fault then reruns the model
-bench at three corners for about 7 minutes at the end.
+the top bench starts about 42 minutes into the run, and the model fault then reruns the model bench
+at three corners for about 10 minutes at the end.
 
-The last `make test` on a clean clone of 19080fe with an empty HOME took 50 minutes (12:15:11 to
-13:04:46 on the clock) and ended with "134 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls,
-nb_nov and nb_pump, and SIGNOFF OPEN for cases, namib and nb_comp with every failing row listed in
-signoff/pending. That is under the 60-minute limit but still well over the 30-minute aim.
+The last `make test` on a clean clone of fda8f31 with an empty HOME took 76 minutes (22:37:56 to
+23:53:38 on the clock) and about 508 CPU-minutes on 8 cores (from /proc/stat, nothing else running),
+and ended with "144 passed, 0 failed": SIGNOFF PASS for blocks, nb_ls, nb_nov and nb_pump, and
+SIGNOFF OPEN for cases, namib and nb_comp with every failing row listed in signoff/pending. That is
+over the 60-minute limit (listed as ci_time) and far over the 30-minute aim. A machine with fewer
+cores takes about 508 CPU-minutes divided by its cores, or longer.
