@@ -582,7 +582,9 @@ fixed-seed samples a corner. The results in the last column come from the runs n
        mismatch the group's area. A model fault that would shorten the start-up was tried and
        failed (doc/notes/simulation_cost.rst).
      - Rail at slow: 1498 s of CPU with all four cells as extracted, 1015 s folded, against
-       930 s with two. CI wall and CPU time in the README.
+       930 s with two. make test on a clean clone of fda8f31, with nb_nov and nb_comp still as
+       schematics in the rows: 76 minutes and about 508 CPU-minutes, over the 60-minute limit.
+       Listed as ci_time.
    * - R8
      - The model's comparator parameters came from a comparator with a 6 ns strobe.
      - the model leaves the design

@@ -62,6 +62,15 @@ comparator charges its wiring on every decision (28.7 uA extracted against 9.2 u
 signoff/nb_comp.toml), and the rest has not been apportioned yet. These were development runs of
 ``signoff sim signoff/namib.toml ivdd --corner tt`` with all four cells in the configuration.
 
+CI time
+-------
+
+The clean-clone ``make test`` of fda8f31, with nb_nov and nb_comp still simulated as schematics in
+the whole-circuit rows, took 76 minutes and about 508 CPU-minutes on 8 cores, against 50 minutes for
+19080fe. The top bench started about 42 minutes in and its decks took about 20 minutes, and the model
+fault added about 10 minutes at the end. Neither the redesigned blocks' share nor that of the new
+nb_comp configuration (about 26 CPU-minutes) has been cut yet.
+
 Model fault
 -----------
 
