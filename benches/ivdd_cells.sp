@@ -33,6 +33,9 @@ cw_rdy rdy 0 5f
 .include $ROOT/ip/namib_analog.sp
 .include $ROOT/benches/diodes_namib_analog.inc
 
+* This deck has no XSPICE device, so ngspice would keep trtol at 7 while the d_cosim decks run at 1.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsup) v(rdy) v(cal_d)
