@@ -179,6 +179,10 @@ simulated. "Core partly extracted" means nb_ls and nb_pump from their extracted 
 other block, nb_nov and nb_comp included, from its schematic with wire loads. sign-off's own table
 labels these rows "schematic", because the netlist is not wholly extracted.
 
+Every ngspice run of the IP must restore the kit well diodes' series resistance as benches/diodes_*.inc
+does. With the library's value a floating well drifts by microamperes, and the rail and switch results
+are meaningless (doc/notes/kit_diodes.rst).
+
 The run for every figure below is the clean-clone CI of commit fda8f31 (``make test``,
 configuration signoff/namib.toml, the bench named in the row).
 
@@ -193,13 +197,13 @@ configuration signoff/namib.toml, the bench named in the row).
    "Pump spur at ANT into 50 ohm (dBm)", "-90", "-114.5", "-120.4", "-110.9", "model", "model", "met"
    "Insertion loss at 1.9 GHz (dB)", "1.0 at slow", "0.60, not judged", "0.61 (-40 C), 0.80 (85 C)", "0.65, not judged", "schematic", "switch", "met"
    "Isolation at 1.9 GHz (dB)", "20", "44.6", "43.8 (-40 C), 41.8 (85 C)", "43.9", "schematic", "switch", "met"
-   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "31.7 (29.6 analog, 2.2 logic)", "not judged", "not judged", "core partly extracted, logic on cells", "ivdd", "met, see note 2"
+   "Supply current in regulation with 5 uA load (uA)", "40 at tt", "31.7 (29.6 analog, 2.2 logic)", "not judged", "not judged", "core partly extracted, logic on cells", "ivdd", "**unmet** on the drawn core, 61.4 to 68.1 uA with all four drawn cells extracted (development runs, signoff/pending); 31.7 uA with nb_nov and nb_comp as schematics, see note 2"
    "H3 at +10 dBm, 0.9 GHz (dBc), stretch", "-50", "-81.2", "-79.3", "-81.4", "schematic", "h3", "met"
    "Isolation at 0.9 GHz (dB), stretch", "30", "51.0", "50.2 (-40 C), 48.2 (85 C)", "50.3", "schematic", "switch", "met"
    "Calibration done before RDY (ns)", "0 or more", "396", "518", "298", "core partly extracted", "top", "met"
    "Plate edges with EN low (count)", "0", "0", "0", "0", "core partly extracted", "top", "met"
    "Rail while held off (mV)", "10", "11.32", "13.70", "8.99", "core partly extracted", "top", "**unmet** at tt and slow, see note 3"
-   "Stress on any 1.8 V device, 1 ns or longer (V)", "1.98", "1.80", "1.62", "1.98", "core partly extracted", "top", "met, at the limit at fast"
+   "Stress on the switch devices and the supply, 1 ns or longer (V)", "1.98", "1.80", "1.62", "1.98", "core partly extracted", "top", "met on the switch; nb_comp (2.018 V, extracted) and nb_nov (2.112 V, schematic) exceed 1.98 V at fast, **unmet** (signoff/pending)"
    "RF stress on any 1.8 V device, raw peak (V)", "1.98", "1.814", "1.661", "1.911", "schematic", "h3", "met"
    "Both arms of a throw on (ns)", "0", "0", "0", "0", "core partly extracted", "top", "met"
    "Whole circuit, rail error, typical corner (mV)", "25", "9.7", "not judged", "not judged", "core partly extracted", "top", "met"
@@ -221,7 +225,7 @@ Notes on the table:
 1. The specification holds the mean rail and the ripple on the extracted core. In this run nb_nov
    and nb_comp were simulated from their schematics. A development rail run at slow with all four
    drawn cells extracted met its rows (mean -1.2041 V, ripple 4.92 mV, start-up 10.47 us), but with
-   both cells extracted the supply current at tt read 61.4 to 68.1 uA against 40 uA, because the
+   both cells extracted the supply current misses its row (status in the table), because the
    drawn comparator charges its wiring on every decision (doc/notes/simulation_cost.rst). The rows
    on the fully extracted core are therefore open.
 2. The figure is the sum of two runs at tt in the ivdd bench: the analog IP with the logic

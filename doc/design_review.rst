@@ -585,6 +585,12 @@ fixed-seed samples a corner. The results in the last column come from the runs n
        930 s with two. make test on a clean clone of fda8f31, with nb_nov and nb_comp still as
        schematics in the rows: 76 minutes and about 508 CPU-minutes, over the 60-minute limit.
        Listed as ci_time.
+   * - R3
+     - The stress row reads only the switch and the supply, and the supply-current row ran nb_nov
+       and nb_comp as schematics, yet both read met.
+     - misleads
+     - Both rows read unmet with the drawn cells' figures. Circuits not fixed yet.
+     - signoff/pending.
    * - R8
      - The model's comparator parameters came from a comparator with a 6 ns strobe.
      - the model leaves the design

@@ -54,7 +54,7 @@ command benches in the same run. Rows that are not met stand in signoff/pending 
 | ripple at 5 uA (mV p-p), nominal (samples) | 10 | 5.21 (4.85 to 6.71) | 4.16 (3.87 to 5.05) | 5.52 (5.35 to 6.43) | nb_ls, nb_pump extracted |
 | pump spur at ANT into 50 ohm (dBm) | -90 | -114.5 | -120.4 | -110.9 | model |
 | model start-up against transistors (%) | 10 | 1.79 | 2.29 | 0.48 | model and whole circuit |
-| supply current in regulation (uA) | 40 | 31.7 (29.6 analog, 2.2 logic) | - | - | nb_ls, nb_pump extracted; logic alone on sc_hd transistors |
+| supply current in regulation (uA) | 40 | 31.7 (29.6 analog, 2.2 logic) | - | - | **unmet** on the drawn core, 61.4 to 68.1 uA with all four drawn cells extracted (development runs, signoff/pending); 31.7 uA with nb_nov and nb_comp as schematics, nb_ls and nb_pump extracted, logic alone on sc_hd transistors |
 | IL at 1.9 GHz (dB) | 1.0 at slow | 0.60 | 0.61 (-40 C), 0.80 (85 C) | 0.65 | schematic |
 | isolation at 1.9 GHz (dB) | 20 | 44.6 | 43.8 (-40 C), 41.8 (85 C) | 43.9 | schematic |
 | isolation at 0.9 GHz (dB), stretch | 30 | 51.0 | 50.2 | 50.3 | schematic |
@@ -64,7 +64,7 @@ command benches in the same run. Rows that are not met stand in signoff/pending 
 | calibration before RDY (ns) | 0 or more | 396 | 518 | 298 | nb_ls, nb_pump extracted |
 | plate edges with EN low | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
 | rail while held off (mV) | 10 | 11.32 | 13.70 | 8.99 | nb_ls, nb_pump extracted; pending |
-| stress over 1 ns (V) | 1.98 | 1.80 | 1.62 | 1.98 | nb_ls, nb_pump extracted |
+| stress on the switch devices and the supply, 1 ns or longer (V) | 1.98 | 1.80 | 1.62 | 1.98 | nb_ls, nb_pump extracted; met on the switch; nb_comp (2.018 V, extracted) and nb_nov (2.112 V, schematic) exceed 1.98 V at fast, **unmet** (signoff/pending) |
 | both arms of a throw on (ns) | 0 | 0 | 0 | 0 | nb_ls, nb_pump extracted |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | - | - | Icarus, logic inside the model |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | - | - | OpenROAD, sky130_fd_sc_hd |
@@ -93,6 +93,10 @@ make datasheet  # doc/plot_*.png for doc/datasheet.rst, from runs at tt and slow
 make ivdd-cells # supply current with the routed logic on the kit's cells, about an hour at tt
 make diodes     # benches/diodes_*.inc, the kit diodes' series resistance restored
 ```
+
+Every ngspice run of the IP must restore the kit well diodes' series resistance as benches/diodes_*.inc
+does. With the library's value a floating well drifts by microamperes, and the rail and switch results
+are meaningless (doc/notes/kit_diodes.rst).
 
 `.ci/run` installs what is missing and calls `make test`. The PDK is expected under PDK_ROOT
 (default /opt/pdk), OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), and ngspice 45,
